@@ -1,8 +1,9 @@
-BODIX start-up: CSA output 100 us after a 10 us supply ramp, clk held high
+BODIX start-up: CSA output 100 us after a 10 us supply ramp, clk held high, at 0 and 10 nA of leakage
 
 .include spice/bodix_channel.spice
 .include benches/bias.spice
 .param ramp_from = 1
+.param ileak = 0
 
 * supplies and bias lines ramp together from ramp_from of their value
 vsupa vdda 0 pwl(0 {vdd*ramp_from} 10u {vdd})
@@ -32,6 +33,7 @@ rth3 th_source th3 2k
 vreset rst_n 0 pwl(0 {vddd*ramp_from} 10u {vddd})
 
 csensor in vssa 50f
+ileakage in vssa {ileak}
 
 xdut in clk th1 th2 th3 rst_n q1 q2 q3 ib_csa ib_fb ib_leak ib_sf ib_cmp1 ib_cmp2
 + vdda vssa vddd vssd bodix_channel
@@ -40,20 +42,38 @@ xdut in clk th1 th2 th3 rst_n q1 q2 q3 ib_csa ib_fb ib_leak ib_sf ib_cmp1 ib_cmp
 set noaskquit
 
 * results kept across runs live in the constant plot
+let errors = vector(2)
+let leakage = vector(2)
+let leakage[1] = 10n
+let current = 0
 let out_op = 0
+let n = 0
 
-* operating point at full supply
-op
-let out_op = v(xdut.out)
-print out_op
+while n lt 2
+  let current = leakage[n]
+  alterparam ileak = $&current
 
-* power-up from zero
-alterparam ramp_from = 0
-reset
-tran 20n 110u 0 200n
-meas tran out_end find v(xdut.out) at=110u
-let baseline_error_mv = abs(out_end - out_op)*1000
-print baseline_error_mv
+  * operating point at full supply
+  alterparam ramp_from = 1
+  reset
+  op
+  let out_op = v(xdut.out)
+  echo operating point at $&current A of leakage
+  print out_op
+
+  * power-up from zero
+  alterparam ramp_from = 0
+  reset
+  tran 20n 110u 0 200n
+  meas tran out_end find v(xdut.out) at=110u
+  let errors[n] = abs(out_end - out_op)*1000
+  let n = n + 1
+end
+
+let baseline_error_0na_mv = errors[0]
+let baseline_error_10na_mv = errors[1]
+let baseline_error_mv = vecmax(errors)
+print baseline_error_0na_mv baseline_error_10na_mv baseline_error_mv
 .endc
 
 .end
