@@ -2,8 +2,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bodix_csa bodix_leak bodix_buffer bodix_comparator
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/bodix.toml
+CROSSINGS_CONFIG := crossings/bodix_crossings.toml
+CROSSINGS := ff_low_hot ss_low_hot ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := channel sensitivity stability startup
+CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(crossing).log))
 
-.PHONY: all netlists sim check signoff pending clean
+.PHONY: all netlists sim check signoff pending crossings clean FORCE
 
 all: netlists
 
@@ -31,6 +35,21 @@ check: netlists
 	signoff run $(CONFIG) | tee build/signoff.log
 	@$(MAKE) --no-print-directory pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
+
+# crossings of the specification's ranges, run by hand and kept out of CI
+crossings: $(CROSSING_LOGS)
+	@grep -h '^[a-z]* [a-z_]*: ' $(CROSSING_LOGS) > build/crossings/figures.txt
+	@cat build/crossings/figures.txt
+
+# every run is repeated, because the netlists, benches and shared stimulus all bear on it
+build/crossings/%.log: FORCE | netlists
+	@mkdir -p build/crossings
+	@rm -f $@
+	signoff sim $(CROSSINGS_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
+		--out build/crossings/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+FORCE:
 
 clean:
 	rm -rf build
