@@ -4,6 +4,9 @@ BODIX dispersion: comparator 1's 50 % point at the 1200 e threshold, one mismatc
 .include benches/bias.spice
 .include benches/stimulus.spice
 
+* mismatch setting of this run
+.csparam mismatch_setting = {mc_mm_switch}
+
 .control
 set noaskquit
 
@@ -22,7 +25,11 @@ let repeat_error_uv = 0
 let bad_bracket = 0
 let k = 0
 
-* sensitivity of this sample
+* .csparam is evaluated again at every reset, so the setting is copied before the first one
+let mismatch_on = mismatch_setting
+
+* nominal sensitivity, the same steps for every sample
+alterparam mc_mm_switch = 0
 alterparam qe = 0
 reset
 tran 20p 41n
@@ -40,6 +47,9 @@ let step3 = 6.0*sens_mv_per_ke/1000
 alterparam vstep1 = $&step1
 alterparam vstep2 = $&step2
 alterparam vstep3 = $&step3
+
+* back to this sample's draw
+alterparam mc_mm_switch = $&mismatch_on
 
 * the low end twice: a repeated trial must see the same devices
 alterparam qe = $&low

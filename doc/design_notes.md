@@ -127,11 +127,18 @@ The present first stage has a gain of about 6.6 (M1 4.2/0.25 um against a 0.42/0
 constant of about 4 ns, because d1 carries about 10 fF. The threshold resistor makes up for part of the difference
 by keeping the threshold step from arriving far ahead of the signal.
 
-**Supply current and spread.** Averaged over an empty clocked cycle in a transient, a comparator takes 2.96 uA at
-tt, 2.63 uA at ss_cold and 3.35 uA at ff_hot, so the channel takes 42.8 uW at tt against 40 uW (power bench). The
-threshold spread at ss_cold is 129 e over 30 samples (dispersion bench), against 90 e.
+**Supply current and spread.** Averaged over an empty clocked cycle in a transient, a comparator takes 2.96 uA at tt,
+2.63 uA at ss_cold and 3.35 uA at ff_hot, so the channel takes 42.8 uW at tt against 40 uW (power bench). The
+threshold spread at ss_cold is 132 e over 30 samples (dispersion bench, `signoff run signoff/bodix.toml`), against
+90 e. It was 129 e while each sample took its steps from its own sensitivity, and every sample now gets the steps of
+the nominal sensitivity.
 
 ## Testbenches
+
+**Mismatch switched back on.** `.csparam` is evaluated again at every reset, so a vector made from mc_mm_switch read
+0 after the nominal runs, and setting the switch back from it left both mismatch samples nominal (1350.4 e and the
+same gate voltage in each, `signoff sim signoff/bodix.toml dispersion --corner ss_cold --samples 2`). The dispersion
+bench copies the setting into a plain vector before the first reset.
 
 **Mismatch seed.** The corner header carries its own `.option seed=1`, and a later seed option is ignored, so every
 block-level mismatch sample drew the same devices until the header's seed line was removed.
