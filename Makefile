@@ -2,6 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bodix_csa bodix_leak bodix_buffer bodix_comparator
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/bodix.toml
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
+SHELL := /bin/bash
 
 .PHONY: all netlists sim check signoff pending clean
 
@@ -26,11 +29,23 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# a configuration passes only with exit 0 and a last line of SIGNOFF PASS or OPEN
 check: netlists
-	@rm -f build/signoff.log
-	signoff run $(CONFIG) | tee build/signoff.log
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@rm -f build/verdicts.txt
+	@for config in $(CONFIGS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		signoff run $$config 2>&1 | tee $$log; \
+		status=$${PIPESTATUS[0]}; \
+		echo "$$config $$status $$(tail -n 1 $$log)" >> build/verdicts.txt; \
+	done
 	@$(MAKE) --no-print-directory pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
+	@failed=0; \
+	while read -r config status verdict; do \
+		echo "$$config: $${verdict:-no verdict line} (exit $$status)"; \
+		if [ "$$status" != 0 ] || ! grep -Eq '^SIGNOFF (PASS|OPEN) ' <<< "$$verdict"; then failed=1; fi; \
+	done < build/verdicts.txt; \
+	if [ $$failed -ne 0 ]; then echo "sign-off failed"; exit 1; fi
 
 clean:
 	rm -rf build
