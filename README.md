@@ -53,7 +53,9 @@ every size and its reason. A change of size goes into the table, and the schemat
 | vddd, vssd | supply | supply of the clock drivers and registers |
 
 Each corner's threshold steps are set from the sensitivity that the same bench measures first,
-V_step = Q_thr · S_buf · C1/C2, with C1 = C2.
+V_step = Q_thr · S_buf · C1/C2, with C1 = C2. The threshold lines are shared by the matrix, so the dispersion bench
+measures the nominal sensitivity with the kit's mismatch switched off in the same run, and every sample gets the same
+steps.
 
 ## Results
 
@@ -69,7 +71,7 @@ Nothing is extracted from a layout yet, and no figure comes from a model. Rows t
 | codes | at least 4 codes | 2 codes | ss_cold | schematic | channel | missed, pending |
 | sensitivity | at least 8 mV/ke | 18.876 mV/ke | ss_cold | schematic | sensitivity | met |
 | enc | at most 150 e | 116.72 e | ff_hot | schematic | noise | met |
-| dispersion | at most 90 e | 129.21 e | ss_cold, sigma of 30 samples | schematic | dispersion | missed, pending |
+| dispersion | at most 90 e | 131.6 e | ss_cold, sigma of 30 samples | schematic | dispersion | missed, pending |
 | leakage | at most 10 % | 0.25941 % | ff_hot | schematic | sensitivity | met |
 | csa_phase_margin | at least 55 deg | 81.711 deg | tt | schematic | stability | met |
 | power | at most 40 uW | 42.837 uW | tt | schematic | power | missed, pending |
@@ -84,6 +86,7 @@ Nothing is extracted from a layout yet, and no figure comes from a model. Rows t
 | flow_route | at most 0 violations | not measured |  |  | flow | not built, pending |
 | pileup (stretch) | at least 1 hit | 0 hits | tt | schematic | pileup | missed, gates nothing |
 | recovery (project row) | at most 10 % | 5.5227 % | tt | schematic | recovery | met |
+| threshold_accuracy (project row) | at most 15 % | no value (32.422 % at tt, 26.17 % at ff_hot) | ss_cold | schematic | thresholds | missed, pending |
 
 ENC is an estimate from `.noise`: ngspice has no periodic noise analysis, and its devices are silent in transient.
 The CSA and buffer part is the buffer noise weighted by the auto-zero's double sampling 12.5 ns apart
@@ -91,10 +94,17 @@ The CSA and buffer part is the buffer noise weighted by the auto-zero's double s
 referred to the input with the signal per electron measured at the sampling edge in the same deck. The comparator's
 own noise during the decision is not included.
 
-ENC and dispersion added in quadrature give 174 e, against the stretch figure of 126 e (a recorded goal that gates
+ENC and dispersion added in quadrature give 176 e, against the stretch figure of 126 e (a recorded goal that gates
 nothing). Without mismatch, comparator 1's 50 % point at tt is 1347 e for a threshold of 1200 e
 (`signoff sim signoff/bodix.toml dispersion --corner tt --samples 0`). The channel takes 32.4 uW from vdda and
 10.4 uW from vddd at tt (power bench).
+
+The thresholds bench gives no value at ss_cold. There comparator 1 does not fire at 1800 e, the top of its bracket,
+after a 7000 e cycle, and a search that finds no 50 % point inside its bracket exits non-zero.
+
+The CSA and the comparator each have a configuration of kind analog (`signoff/bodix_csa.toml` and
+`signoff/bodix_comparator.toml`) with one row on the drawn block. Neither block is drawn yet, so both rows stand
+pending and `signoff run` ends in `SIGNOFF OPEN` for both.
 
 ## Use
 
@@ -106,7 +116,9 @@ Build the netlists and run the channel bench at the typical corner:
 
     make sim
 
-Run everything that CI runs (netlists, the whole sign-off, and the pending list):
+Run everything that CI runs (the netlists, a whole `signoff run` of every configuration in `signoff/` other than
+the limits files, and the pending list). It fails unless each configuration exits 0 with a last line of
+`SIGNOFF PASS` or `SIGNOFF OPEN`:
 
     make check
 
@@ -128,7 +140,8 @@ through 200 ohm, and each bias line is an ideal current source with 1 pF.
 | stability | csa_pm_deg, booster_pm_deg, leak_pm_deg (Tian's method, worst of 0 and 10 nA) | all |
 | startup | baseline_error_mv, 100 us after a 10 us supply ramp with clk high | all |
 | power | total_uw over eight cycles with one 3600 e hit, from vdda, vddd, clock and threshold sources | tt |
-| dispersion | threshold_e of comparator 1 by bisection, one mismatch sample a run | ss_cold, 30 samples |
+| dispersion | threshold_e of comparator 1 by bisection, one mismatch sample a run, steps from the nominal sensitivity | ss_cold, 30 samples |
+| thresholds | point1_empty_e to point3_full_e, the 50 % points of the three comparators after an empty and after a 7000 e cycle (bisection from 0.5 to 1.5 times the threshold in 7 steps), and error_pct, the worst distance from the thresholds | all |
 | pileup | second_hit_detected | all |
 | recovery | second_hit_change_pct and undershoot_mv: a 1200 e hit 0.5 to 3 us after a 10000 e hit | all |
 
@@ -149,8 +162,10 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | power bench | 21 s |
 | pileup bench | 17 s |
 | recovery bench | 25 s |
+| thresholds bench (56 runs) | 2 min 55 s |
+| dispersion bench, one sample at ss_cold (`--samples 0`) | 40 s |
 | dispersion bench, 30 samples at ss_cold on 8 cores | 3 min 53 s |
-| `make check` in a fresh clone (the whole sign-off, including the planted fault) | 8.5 to 10 min (two runs) |
+| `make check` in a fresh clone (the whole sign-off, including the planted fault), before the thresholds bench was added | 8.5 to 10 min (two runs) |
 
 ## Layout of the repository
 
@@ -160,6 +175,6 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | tools/schematics/ | device tables and the script that draws the schematics |
 | spice/ | the channel subcircuit |
 | benches/ | testbenches, shared stimulus and bias values |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that is applied to a copy |
 | doc/ | design review and design notes |
