@@ -4,329 +4,313 @@ K {}
 V {}
 S {}
 E {}
-T {drawn by tools/schematics/draw.py from tools/schematics/front_end.py, edit the table and redraw} -300 -500 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -300 -400 0 0 {name=p_sense lab=sense}
-C {devices/iopin.sym} -300 -370 0 0 {name=p_in lab=in}
-C {devices/opin.sym} -300 -340 0 0 {name=p_vbl lab=vbl}
-C {devices/ipin.sym} -300 -310 0 0 {name=p_ib_leak lab=ib_leak}
-C {devices/iopin.sym} -300 -280 0 0 {name=p_vdda lab=vdda}
-C {devices/iopin.sym} -300 -250 0 0 {name=p_vssa lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=M_REF_1 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 120 -430 160 -430 {lab=ib_leak}
-C {devices/lab_pin.sym} 160 -430 0 1 {name=l_M_REF_1_D sig_type=std_logic lab=ib_leak}
-N 80 -400 40 -400 {lab=ib_leak}
-C {devices/lab_pin.sym} 40 -400 0 0 {name=l_M_REF_1_G sig_type=std_logic lab=ib_leak}
-N 120 -370 160 -370 {lab=vssa}
-C {devices/lab_pin.sym} 160 -370 0 1 {name=l_M_REF_1_S sig_type=std_logic lab=vssa}
-N 120 -400 160 -400 {lab=vssa}
-C {devices/lab_pin.sym} 160 -400 0 1 {name=l_M_REF_1_B sig_type=std_logic lab=vssa}
-T {diode, four 0.5 nA units} 190 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -400 0 0 {name=M_REF_2 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 600 -430 640 -430 {lab=ib_leak}
-C {devices/lab_pin.sym} 640 -430 0 1 {name=l_M_REF_2_D sig_type=std_logic lab=ib_leak}
-N 560 -400 520 -400 {lab=ib_leak}
-C {devices/lab_pin.sym} 520 -400 0 0 {name=l_M_REF_2_G sig_type=std_logic lab=ib_leak}
-N 600 -370 640 -370 {lab=vssa}
-C {devices/lab_pin.sym} 640 -370 0 1 {name=l_M_REF_2_S sig_type=std_logic lab=vssa}
-N 600 -400 640 -400 {lab=vssa}
-C {devices/lab_pin.sym} 640 -400 0 1 {name=l_M_REF_2_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 -400 0 0 {name=M_REF_3 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1080 -430 1120 -430 {lab=ib_leak}
-C {devices/lab_pin.sym} 1120 -430 0 1 {name=l_M_REF_3_D sig_type=std_logic lab=ib_leak}
-N 1040 -400 1000 -400 {lab=ib_leak}
-C {devices/lab_pin.sym} 1000 -400 0 0 {name=l_M_REF_3_G sig_type=std_logic lab=ib_leak}
-N 1080 -370 1120 -370 {lab=vssa}
-C {devices/lab_pin.sym} 1120 -370 0 1 {name=l_M_REF_3_S sig_type=std_logic lab=vssa}
-N 1080 -400 1120 -400 {lab=vssa}
-C {devices/lab_pin.sym} 1120 -400 0 1 {name=l_M_REF_3_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 -400 0 0 {name=M_REF_4 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1560 -430 1600 -430 {lab=ib_leak}
-C {devices/lab_pin.sym} 1600 -430 0 1 {name=l_M_REF_4_D sig_type=std_logic lab=ib_leak}
-N 1520 -400 1480 -400 {lab=ib_leak}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l_M_REF_4_G sig_type=std_logic lab=ib_leak}
-N 1560 -370 1600 -370 {lab=vssa}
-C {devices/lab_pin.sym} 1600 -370 0 1 {name=l_M_REF_4_S sig_type=std_logic lab=vssa}
-N 1560 -400 1600 -400 {lab=vssa}
-C {devices/lab_pin.sym} 1600 -400 0 1 {name=l_M_REF_4_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -140 0 0 {name=M_SINK W=0.5 L=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 120 -170 160 -170 {lab=in}
-C {devices/lab_pin.sym} 160 -170 0 1 {name=l_M_SINK_D sig_type=std_logic lab=in}
-N 80 -140 40 -140 {lab=ib_leak}
-C {devices/lab_pin.sym} 40 -140 0 0 {name=l_M_SINK_G sig_type=std_logic lab=ib_leak}
-N 120 -110 160 -110 {lab=vssa}
-C {devices/lab_pin.sym} 160 -110 0 1 {name=l_M_SINK_S sig_type=std_logic lab=vssa}
-N 120 -140 160 -140 {lab=vssa}
-C {devices/lab_pin.sym} 160 -140 0 1 {name=l_M_SINK_B sig_type=std_logic lab=vssa}
-T {2 nA sink keeps M_L at 1.5 nA or more} 190 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -140 0 0 {name=M_TL_1 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 600 -170 640 -170 {lab=ota_tail}
-C {devices/lab_pin.sym} 640 -170 0 1 {name=l_M_TL_1_D sig_type=std_logic lab=ota_tail}
-N 560 -140 520 -140 {lab=ib_leak}
-C {devices/lab_pin.sym} 520 -140 0 0 {name=l_M_TL_1_G sig_type=std_logic lab=ib_leak}
-N 600 -110 640 -110 {lab=vssa}
-C {devices/lab_pin.sym} 640 -110 0 1 {name=l_M_TL_1_S sig_type=std_logic lab=vssa}
-N 600 -140 640 -140 {lab=vssa}
-C {devices/lab_pin.sym} 640 -140 0 1 {name=l_M_TL_1_B sig_type=std_logic lab=vssa}
-T {3.5 nA ota tail, 0.5 nA more than the pull-up} 670 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 -140 0 0 {name=M_TL_2 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1080 -170 1120 -170 {lab=ota_tail}
-C {devices/lab_pin.sym} 1120 -170 0 1 {name=l_M_TL_2_D sig_type=std_logic lab=ota_tail}
-N 1040 -140 1000 -140 {lab=ib_leak}
-C {devices/lab_pin.sym} 1000 -140 0 0 {name=l_M_TL_2_G sig_type=std_logic lab=ib_leak}
-N 1080 -110 1120 -110 {lab=vssa}
-C {devices/lab_pin.sym} 1120 -110 0 1 {name=l_M_TL_2_S sig_type=std_logic lab=vssa}
-N 1080 -140 1120 -140 {lab=vssa}
-C {devices/lab_pin.sym} 1120 -140 0 1 {name=l_M_TL_2_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 -140 0 0 {name=M_TL_3 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1560 -170 1600 -170 {lab=ota_tail}
-C {devices/lab_pin.sym} 1600 -170 0 1 {name=l_M_TL_3_D sig_type=std_logic lab=ota_tail}
-N 1520 -140 1480 -140 {lab=ib_leak}
-C {devices/lab_pin.sym} 1480 -140 0 0 {name=l_M_TL_3_G sig_type=std_logic lab=ib_leak}
-N 1560 -110 1600 -110 {lab=vssa}
-C {devices/lab_pin.sym} 1600 -110 0 1 {name=l_M_TL_3_S sig_type=std_logic lab=vssa}
-N 1560 -140 1600 -140 {lab=vssa}
-C {devices/lab_pin.sym} 1600 -140 0 1 {name=l_M_TL_3_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 100 120 0 0 {name=M_TL_4 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 120 90 160 90 {lab=ota_tail}
-C {devices/lab_pin.sym} 160 90 0 1 {name=l_M_TL_4_D sig_type=std_logic lab=ota_tail}
-N 80 120 40 120 {lab=ib_leak}
-C {devices/lab_pin.sym} 40 120 0 0 {name=l_M_TL_4_G sig_type=std_logic lab=ib_leak}
-N 120 150 160 150 {lab=vssa}
-C {devices/lab_pin.sym} 160 150 0 1 {name=l_M_TL_4_S sig_type=std_logic lab=vssa}
-N 120 120 160 120 {lab=vssa}
-C {devices/lab_pin.sym} 160 120 0 1 {name=l_M_TL_4_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 580 120 0 0 {name=M_TL_5 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 600 90 640 90 {lab=ota_tail}
-C {devices/lab_pin.sym} 640 90 0 1 {name=l_M_TL_5_D sig_type=std_logic lab=ota_tail}
-N 560 120 520 120 {lab=ib_leak}
-C {devices/lab_pin.sym} 520 120 0 0 {name=l_M_TL_5_G sig_type=std_logic lab=ib_leak}
-N 600 150 640 150 {lab=vssa}
-C {devices/lab_pin.sym} 640 150 0 1 {name=l_M_TL_5_S sig_type=std_logic lab=vssa}
-N 600 120 640 120 {lab=vssa}
-C {devices/lab_pin.sym} 640 120 0 1 {name=l_M_TL_5_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 120 0 0 {name=M_TL_6 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1080 90 1120 90 {lab=ota_tail}
-C {devices/lab_pin.sym} 1120 90 0 1 {name=l_M_TL_6_D sig_type=std_logic lab=ota_tail}
-N 1040 120 1000 120 {lab=ib_leak}
-C {devices/lab_pin.sym} 1000 120 0 0 {name=l_M_TL_6_G sig_type=std_logic lab=ib_leak}
-N 1080 150 1120 150 {lab=vssa}
-C {devices/lab_pin.sym} 1120 150 0 1 {name=l_M_TL_6_S sig_type=std_logic lab=vssa}
-N 1080 120 1120 120 {lab=vssa}
-C {devices/lab_pin.sym} 1120 120 0 1 {name=l_M_TL_6_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 120 0 0 {name=M_TL_7 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1560 90 1600 90 {lab=ota_tail}
-C {devices/lab_pin.sym} 1600 90 0 1 {name=l_M_TL_7_D sig_type=std_logic lab=ota_tail}
-N 1520 120 1480 120 {lab=ib_leak}
-C {devices/lab_pin.sym} 1480 120 0 0 {name=l_M_TL_7_G sig_type=std_logic lab=ib_leak}
-N 1560 150 1600 150 {lab=vssa}
-C {devices/lab_pin.sym} 1600 150 0 1 {name=l_M_TL_7_S sig_type=std_logic lab=vssa}
-N 1560 120 1600 120 {lab=vssa}
-C {devices/lab_pin.sym} 1600 120 0 1 {name=l_M_TL_7_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 100 380 0 0 {name=M_FOLD_1 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 120 350 160 350 {lab=pbias}
-C {devices/lab_pin.sym} 160 350 0 1 {name=l_M_FOLD_1_D sig_type=std_logic lab=pbias}
-N 80 380 40 380 {lab=ib_leak}
-C {devices/lab_pin.sym} 40 380 0 0 {name=l_M_FOLD_1_G sig_type=std_logic lab=ib_leak}
-N 120 410 160 410 {lab=vssa}
-C {devices/lab_pin.sym} 160 410 0 1 {name=l_M_FOLD_1_S sig_type=std_logic lab=vssa}
-N 120 380 160 380 {lab=vssa}
-C {devices/lab_pin.sym} 160 380 0 1 {name=l_M_FOLD_1_B sig_type=std_logic lab=vssa}
-T {3 nA into the pmos diode} 190 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 380 0 0 {name=M_FOLD_2 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 600 350 640 350 {lab=pbias}
-C {devices/lab_pin.sym} 640 350 0 1 {name=l_M_FOLD_2_D sig_type=std_logic lab=pbias}
-N 560 380 520 380 {lab=ib_leak}
-C {devices/lab_pin.sym} 520 380 0 0 {name=l_M_FOLD_2_G sig_type=std_logic lab=ib_leak}
-N 600 410 640 410 {lab=vssa}
-C {devices/lab_pin.sym} 640 410 0 1 {name=l_M_FOLD_2_S sig_type=std_logic lab=vssa}
-N 600 380 640 380 {lab=vssa}
-C {devices/lab_pin.sym} 640 380 0 1 {name=l_M_FOLD_2_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 380 0 0 {name=M_FOLD_3 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1080 350 1120 350 {lab=pbias}
-C {devices/lab_pin.sym} 1120 350 0 1 {name=l_M_FOLD_3_D sig_type=std_logic lab=pbias}
-N 1040 380 1000 380 {lab=ib_leak}
-C {devices/lab_pin.sym} 1000 380 0 0 {name=l_M_FOLD_3_G sig_type=std_logic lab=ib_leak}
-N 1080 410 1120 410 {lab=vssa}
-C {devices/lab_pin.sym} 1120 410 0 1 {name=l_M_FOLD_3_S sig_type=std_logic lab=vssa}
-N 1080 380 1120 380 {lab=vssa}
-C {devices/lab_pin.sym} 1120 380 0 1 {name=l_M_FOLD_3_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 380 0 0 {name=M_FOLD_4 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1560 350 1600 350 {lab=pbias}
-C {devices/lab_pin.sym} 1600 350 0 1 {name=l_M_FOLD_4_D sig_type=std_logic lab=pbias}
-N 1520 380 1480 380 {lab=ib_leak}
-C {devices/lab_pin.sym} 1480 380 0 0 {name=l_M_FOLD_4_G sig_type=std_logic lab=ib_leak}
-N 1560 410 1600 410 {lab=vssa}
-C {devices/lab_pin.sym} 1600 410 0 1 {name=l_M_FOLD_4_S sig_type=std_logic lab=vssa}
-N 1560 380 1600 380 {lab=vssa}
-C {devices/lab_pin.sym} 1600 380 0 1 {name=l_M_FOLD_4_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 100 640 0 0 {name=M_FOLD_5 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 120 610 160 610 {lab=pbias}
-C {devices/lab_pin.sym} 160 610 0 1 {name=l_M_FOLD_5_D sig_type=std_logic lab=pbias}
-N 80 640 40 640 {lab=ib_leak}
-C {devices/lab_pin.sym} 40 640 0 0 {name=l_M_FOLD_5_G sig_type=std_logic lab=ib_leak}
-N 120 670 160 670 {lab=vssa}
-C {devices/lab_pin.sym} 160 670 0 1 {name=l_M_FOLD_5_S sig_type=std_logic lab=vssa}
-N 120 640 160 640 {lab=vssa}
-C {devices/lab_pin.sym} 160 640 0 1 {name=l_M_FOLD_5_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 580 640 0 0 {name=M_FOLD_6 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 600 610 640 610 {lab=pbias}
-C {devices/lab_pin.sym} 640 610 0 1 {name=l_M_FOLD_6_D sig_type=std_logic lab=pbias}
-N 560 640 520 640 {lab=ib_leak}
-C {devices/lab_pin.sym} 520 640 0 0 {name=l_M_FOLD_6_G sig_type=std_logic lab=ib_leak}
-N 600 670 640 670 {lab=vssa}
-C {devices/lab_pin.sym} 640 670 0 1 {name=l_M_FOLD_6_S sig_type=std_logic lab=vssa}
-N 600 640 640 640 {lab=vssa}
-C {devices/lab_pin.sym} 640 640 0 1 {name=l_M_FOLD_6_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 640 0 0 {name=M_PD W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1080 610 1120 610 {lab=vdda}
-C {devices/lab_pin.sym} 1120 610 0 1 {name=l_M_PD_S sig_type=std_logic lab=vdda}
-N 1040 640 1000 640 {lab=pbias}
-C {devices/lab_pin.sym} 1000 640 0 0 {name=l_M_PD_G sig_type=std_logic lab=pbias}
-N 1080 670 1120 670 {lab=pbias}
-C {devices/lab_pin.sym} 1120 670 0 1 {name=l_M_PD_D sig_type=std_logic lab=pbias}
-N 1080 640 1120 640 {lab=vdda}
-C {devices/lab_pin.sym} 1120 640 0 1 {name=l_M_PD_B sig_type=std_logic lab=vdda}
-T {pmos diode} 1150 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 640 0 0 {name=M_UP W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1560 610 1600 610 {lab=vdda}
-C {devices/lab_pin.sym} 1600 610 0 1 {name=l_M_UP_S sig_type=std_logic lab=vdda}
-N 1520 640 1480 640 {lab=pbias}
-C {devices/lab_pin.sym} 1480 640 0 0 {name=l_M_UP_G sig_type=std_logic lab=pbias}
-N 1560 670 1600 670 {lab=up_mid}
-C {devices/lab_pin.sym} 1600 670 0 1 {name=l_M_UP_D sig_type=std_logic lab=up_mid}
-N 1560 640 1600 640 {lab=vdda}
-C {devices/lab_pin.sym} 1600 640 0 1 {name=l_M_UP_B sig_type=std_logic lab=vdda}
-T {3 nA pull-up, fast return for out below vbl} 1630 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 900 0 0 {name=M_UPC W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 120 870 160 870 {lab=up_mid}
-C {devices/lab_pin.sym} 160 870 0 1 {name=l_M_UPC_S sig_type=std_logic lab=up_mid}
-N 80 900 40 900 {lab=sense}
-C {devices/lab_pin.sym} 40 900 0 0 {name=l_M_UPC_G sig_type=std_logic lab=sense}
-N 120 930 160 930 {lab=filter}
-C {devices/lab_pin.sym} 160 930 0 1 {name=l_M_UPC_D sig_type=std_logic lab=filter}
-N 120 900 160 900 {lab=vdda}
-C {devices/lab_pin.sym} 160 900 0 1 {name=l_M_UPC_B sig_type=std_logic lab=vdda}
-T {cascode gated by out, drops the pull-up when out nears vdda so the filter falls at the full tail, minimum size keeps the coupling from out into the filter small} 190 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 580 900 0 0 {name=M_VB W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 600 870 640 870 {lab=vdda}
-C {devices/lab_pin.sym} 640 870 0 1 {name=l_M_VB_S sig_type=std_logic lab=vdda}
-N 560 900 520 900 {lab=pbias}
-C {devices/lab_pin.sym} 520 900 0 0 {name=l_M_VB_G sig_type=std_logic lab=pbias}
-N 600 930 640 930 {lab=vbl}
-C {devices/lab_pin.sym} 640 930 0 1 {name=l_M_VB_D sig_type=std_logic lab=vbl}
-N 600 900 640 900 {lab=vdda}
-C {devices/lab_pin.sym} 640 900 0 1 {name=l_M_VB_B sig_type=std_logic lab=vdda}
-T {3 nA into the vbl diodes} 670 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 900 0 0 {name=M_V1 W=3 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 1080 870 1120 870 {lab=vbl}
-C {devices/lab_pin.sym} 1120 870 0 1 {name=l_M_V1_D sig_type=std_logic lab=vbl}
-N 1040 900 1000 900 {lab=vbl}
-C {devices/lab_pin.sym} 1000 900 0 0 {name=l_M_V1_G sig_type=std_logic lab=vbl}
-N 1080 930 1120 930 {lab=vbl_mid}
-C {devices/lab_pin.sym} 1120 930 0 1 {name=l_M_V1_S sig_type=std_logic lab=vbl_mid}
-N 1080 900 1120 900 {lab=vssa}
-C {devices/lab_pin.sym} 1120 900 0 1 {name=l_M_V1_B sig_type=std_logic lab=vssa}
-T {low vt, vbl 0.86 V at ss_cold} 1150 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 900 0 0 {name=M_V2 W=3 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1560 870 1600 870 {lab=vbl_mid}
-C {devices/lab_pin.sym} 1600 870 0 1 {name=l_M_V2_D sig_type=std_logic lab=vbl_mid}
-N 1520 900 1480 900 {lab=vbl_mid}
-C {devices/lab_pin.sym} 1480 900 0 0 {name=l_M_V2_G sig_type=std_logic lab=vbl_mid}
-N 1560 930 1600 930 {lab=vssa}
-C {devices/lab_pin.sym} 1600 930 0 1 {name=l_M_V2_S sig_type=std_logic lab=vssa}
-N 1560 900 1600 900 {lab=vssa}
-C {devices/lab_pin.sym} 1600 900 0 1 {name=l_M_V2_B sig_type=std_logic lab=vssa}
-T {3/1 so vbl stays under 0.9 V at ss_cold} 1630 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1160 0 0 {name=M_O1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 120 1130 160 1130 {lab=vdda}
-C {devices/lab_pin.sym} 160 1130 0 1 {name=l_M_O1_D sig_type=std_logic lab=vdda}
-N 80 1160 40 1160 {lab=vbl}
-C {devices/lab_pin.sym} 40 1160 0 0 {name=l_M_O1_G sig_type=std_logic lab=vbl}
-N 120 1190 160 1190 {lab=ota_tail}
-C {devices/lab_pin.sym} 160 1190 0 1 {name=l_M_O1_S sig_type=std_logic lab=ota_tail}
-N 120 1160 160 1160 {lab=vssa}
-C {devices/lab_pin.sym} 160 1160 0 1 {name=l_M_O1_B sig_type=std_logic lab=vssa}
-T {reference side, one unit} 190 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 1160 0 0 {name=M_O2_1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 600 1130 640 1130 {lab=filter}
-C {devices/lab_pin.sym} 640 1130 0 1 {name=l_M_O2_1_D sig_type=std_logic lab=filter}
-N 560 1160 520 1160 {lab=sense}
-C {devices/lab_pin.sym} 520 1160 0 0 {name=l_M_O2_1_G sig_type=std_logic lab=sense}
-N 600 1190 640 1190 {lab=ota_tail}
-C {devices/lab_pin.sym} 640 1190 0 1 {name=l_M_O2_1_S sig_type=std_logic lab=ota_tail}
-N 600 1160 640 1160 {lab=vssa}
-C {devices/lab_pin.sym} 640 1160 0 1 {name=l_M_O2_1_B sig_type=std_logic lab=vssa}
-T {six units, balance the pull-up at sense = vbl, small gates on out} 670 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1160 0 0 {name=M_O2_2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1080 1130 1120 1130 {lab=filter}
-C {devices/lab_pin.sym} 1120 1130 0 1 {name=l_M_O2_2_D sig_type=std_logic lab=filter}
-N 1040 1160 1000 1160 {lab=sense}
-C {devices/lab_pin.sym} 1000 1160 0 0 {name=l_M_O2_2_G sig_type=std_logic lab=sense}
-N 1080 1190 1120 1190 {lab=ota_tail}
-C {devices/lab_pin.sym} 1120 1190 0 1 {name=l_M_O2_2_S sig_type=std_logic lab=ota_tail}
-N 1080 1160 1120 1160 {lab=vssa}
-C {devices/lab_pin.sym} 1120 1160 0 1 {name=l_M_O2_2_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 1160 0 0 {name=M_O2_3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1560 1130 1600 1130 {lab=filter}
-C {devices/lab_pin.sym} 1600 1130 0 1 {name=l_M_O2_3_D sig_type=std_logic lab=filter}
-N 1520 1160 1480 1160 {lab=sense}
-C {devices/lab_pin.sym} 1480 1160 0 0 {name=l_M_O2_3_G sig_type=std_logic lab=sense}
-N 1560 1190 1600 1190 {lab=ota_tail}
-C {devices/lab_pin.sym} 1600 1190 0 1 {name=l_M_O2_3_S sig_type=std_logic lab=ota_tail}
-N 1560 1160 1600 1160 {lab=vssa}
-C {devices/lab_pin.sym} 1600 1160 0 1 {name=l_M_O2_3_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1420 0 0 {name=M_O2_4 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 120 1390 160 1390 {lab=filter}
-C {devices/lab_pin.sym} 160 1390 0 1 {name=l_M_O2_4_D sig_type=std_logic lab=filter}
-N 80 1420 40 1420 {lab=sense}
-C {devices/lab_pin.sym} 40 1420 0 0 {name=l_M_O2_4_G sig_type=std_logic lab=sense}
-N 120 1450 160 1450 {lab=ota_tail}
-C {devices/lab_pin.sym} 160 1450 0 1 {name=l_M_O2_4_S sig_type=std_logic lab=ota_tail}
-N 120 1420 160 1420 {lab=vssa}
-C {devices/lab_pin.sym} 160 1420 0 1 {name=l_M_O2_4_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 580 1420 0 0 {name=M_O2_5 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 600 1390 640 1390 {lab=filter}
-C {devices/lab_pin.sym} 640 1390 0 1 {name=l_M_O2_5_D sig_type=std_logic lab=filter}
-N 560 1420 520 1420 {lab=sense}
-C {devices/lab_pin.sym} 520 1420 0 0 {name=l_M_O2_5_G sig_type=std_logic lab=sense}
-N 600 1450 640 1450 {lab=ota_tail}
-C {devices/lab_pin.sym} 640 1450 0 1 {name=l_M_O2_5_S sig_type=std_logic lab=ota_tail}
-N 600 1420 640 1420 {lab=vssa}
-C {devices/lab_pin.sym} 640 1420 0 1 {name=l_M_O2_5_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1420 0 0 {name=M_O2_6 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1080 1390 1120 1390 {lab=filter}
-C {devices/lab_pin.sym} 1120 1390 0 1 {name=l_M_O2_6_D sig_type=std_logic lab=filter}
-N 1040 1420 1000 1420 {lab=sense}
-C {devices/lab_pin.sym} 1000 1420 0 0 {name=l_M_O2_6_G sig_type=std_logic lab=sense}
-N 1080 1450 1120 1450 {lab=ota_tail}
-C {devices/lab_pin.sym} 1120 1450 0 1 {name=l_M_O2_6_S sig_type=std_logic lab=ota_tail}
-N 1080 1420 1120 1420 {lab=vssa}
-C {devices/lab_pin.sym} 1120 1420 0 1 {name=l_M_O2_6_B sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 1420 0 0 {name=M_L W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1560 1390 1600 1390 {lab=vdda}
-C {devices/lab_pin.sym} 1600 1390 0 1 {name=l_M_L_S sig_type=std_logic lab=vdda}
-N 1520 1420 1480 1420 {lab=filter}
-C {devices/lab_pin.sym} 1480 1420 0 0 {name=l_M_L_G sig_type=std_logic lab=filter}
-N 1560 1450 1600 1450 {lab=in}
-C {devices/lab_pin.sym} 1600 1450 0 1 {name=l_M_L_D sig_type=std_logic lab=in}
-N 1560 1420 1600 1420 {lab=vdda}
-C {devices/lab_pin.sym} 1600 1420 0 1 {name=l_M_L_B sig_type=std_logic lab=vdda}
-T {long, reaches 12 nA at ss_cold inside the filter range} 1630 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1680 0 0 {name=C_LA model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
-N 100 1650 100 1630 {lab=filter}
-C {devices/lab_pin.sym} 100 1630 0 1 {name=l_C_LA_c0 sig_type=std_logic lab=filter}
-N 100 1710 100 1730 {lab=vdda}
-C {devices/lab_pin.sym} 100 1730 0 1 {name=l_C_LA_c1 sig_type=std_logic lab=vdda}
-T {150 fF to vdda} 190 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 580 1680 0 0 {name=C_LB model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
-N 580 1650 580 1630 {lab=filter}
-C {devices/lab_pin.sym} 580 1630 0 1 {name=l_C_LB_c0 sig_type=std_logic lab=filter}
-N 580 1710 580 1730 {lab=vssa}
-C {devices/lab_pin.sym} 580 1730 0 1 {name=l_C_LB_c1 sig_type=std_logic lab=vssa}
-T {150 fF to vssa, with C_LA starts filter near mid-supply at power-up} 670 1640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1060 1680 0 0 {name=C_WF m=1 value=1f}
-N 1060 1650 1060 1630 {lab=filter}
-C {devices/lab_pin.sym} 1060 1630 0 1 {name=l_C_WF_p sig_type=std_logic lab=filter}
-N 1060 1710 1060 1730 {lab=vssa}
-C {devices/lab_pin.sym} 1060 1730 0 1 {name=l_C_WF_m sig_type=std_logic lab=vssa}
-T {estimated wire load} 1150 1640 0 0 0.2 0.2 {}
+N -100 -1200 1330 -1200 {lab=vdda}
+N 1330 -1200 1440 -1200 {lab=vdda}
+N 1440 -1200 1880 -1200 {lab=vdda}
+N 1880 -1200 1970 -1200 {lab=vdda}
+N 1970 -1200 2180 -1200 {lab=vdda}
+N 2180 -1200 2570 -1200 {lab=vdda}
+N 2570 -1200 2680 -1200 {lab=vdda}
+N 2680 -1200 3580 -1200 {lab=vdda}
+N 3580 -1200 4240 -1200 {lab=vdda}
+N 4240 -1200 4350 -1200 {lab=vdda}
+N -100 0 120 0 {lab=vssa}
+N 120 0 210 0 {lab=vssa}
+N 210 0 270 0 {lab=vssa}
+N 270 0 360 0 {lab=vssa}
+N 360 0 420 0 {lab=vssa}
+N 420 0 510 0 {lab=vssa}
+N 510 0 570 0 {lab=vssa}
+N 570 0 660 0 {lab=vssa}
+N 660 0 760 0 {lab=vssa}
+N 760 0 865 0 {lab=vssa}
+N 865 0 970 0 {lab=vssa}
+N 970 0 1120 0 {lab=vssa}
+N 1120 0 1225 0 {lab=vssa}
+N 1225 0 1330 0 {lab=vssa}
+N 1330 0 1480 0 {lab=vssa}
+N 1480 0 1585 0 {lab=vssa}
+N 1585 0 1690 0 {lab=vssa}
+N 1690 0 1880 0 {lab=vssa}
+N 1880 0 2000 0 {lab=vssa}
+N 2000 0 2180 0 {lab=vssa}
+N 2180 0 2295 0 {lab=vssa}
+N 2295 0 2410 0 {lab=vssa}
+N 2410 0 2570 0 {lab=vssa}
+N 2570 0 2685 0 {lab=vssa}
+N 2685 0 2800 0 {lab=vssa}
+N 2800 0 2960 0 {lab=vssa}
+N 2960 0 3075 0 {lab=vssa}
+N 3075 0 3190 0 {lab=vssa}
+N 3190 0 3350 0 {lab=vssa}
+N 3350 0 3460 0 {lab=vssa}
+N 3460 0 3700 0 {lab=vssa}
+N 3700 0 3960 0 {lab=vssa}
+N 3960 0 4240 0 {lab=vssa}
+N 4240 0 4350 0 {lab=vssa}
+N 20 -280 80 -280 {lab=ib_leak}
+N 80 -280 120 -280 {lab=ib_leak}
+N 120 -280 230 -280 {lab=ib_leak}
+N 230 -280 270 -280 {lab=ib_leak}
+N 270 -280 380 -280 {lab=ib_leak}
+N 380 -280 420 -280 {lab=ib_leak}
+N 420 -280 530 -280 {lab=ib_leak}
+N 530 -280 570 -280 {lab=ib_leak}
+N 570 -280 720 -280 {lab=ib_leak}
+N 720 -280 720 -150 {lab=ib_leak}
+N 80 -150 80 -280 {lab=ib_leak}
+N 120 -180 120 -280 {lab=ib_leak}
+N 120 -120 120 0 {lab=vssa}
+N 120 -150 210 -150 {lab=vssa}
+N 210 -150 210 0 {lab=vssa}
+N 230 -150 230 -280 {lab=ib_leak}
+N 270 -180 270 -280 {lab=ib_leak}
+N 270 -120 270 0 {lab=vssa}
+N 270 -150 360 -150 {lab=vssa}
+N 360 -150 360 0 {lab=vssa}
+N 380 -150 380 -280 {lab=ib_leak}
+N 420 -180 420 -280 {lab=ib_leak}
+N 420 -120 420 0 {lab=vssa}
+N 420 -150 510 -150 {lab=vssa}
+N 510 -150 510 0 {lab=vssa}
+N 530 -150 530 -280 {lab=ib_leak}
+N 570 -180 570 -280 {lab=ib_leak}
+N 570 -120 570 0 {lab=vssa}
+N 570 -150 660 -150 {lab=vssa}
+N 660 -150 660 0 {lab=vssa}
+N 760 -180 760 -230 {lab=pbias}
+N 970 -180 970 -230 {lab=pbias}
+N 1120 -180 1120 -230 {lab=pbias}
+N 1330 -180 1330 -230 {lab=pbias}
+N 1480 -180 1480 -230 {lab=pbias}
+N 1690 -180 1690 -230 {lab=pbias}
+N 760 -230 970 -230 {lab=pbias}
+N 970 -230 1120 -230 {lab=pbias}
+N 1120 -230 1330 -230 {lab=pbias}
+N 1330 -230 1480 -230 {lab=pbias}
+N 1480 -230 1690 -230 {lab=pbias}
+N 760 -120 760 0 {lab=vssa}
+N 970 -120 970 0 {lab=vssa}
+N 1120 -120 1120 0 {lab=vssa}
+N 1330 -120 1330 0 {lab=vssa}
+N 1480 -120 1480 0 {lab=vssa}
+N 1690 -120 1690 0 {lab=vssa}
+N 760 -150 865 -150 {lab=vssa}
+N 970 -150 865 -150 {lab=vssa}
+N 865 -150 865 0 {lab=vssa}
+N 1120 -150 1225 -150 {lab=vssa}
+N 1330 -150 1225 -150 {lab=vssa}
+N 1225 -150 1225 0 {lab=vssa}
+N 1480 -150 1585 -150 {lab=vssa}
+N 1690 -150 1585 -150 {lab=vssa}
+N 1585 -150 1585 0 {lab=vssa}
+N 1010 -150 1080 -150 {lab=ib_leak}
+N 1370 -150 1440 -150 {lab=ib_leak}
+N 1730 -150 1770 -150 {lab=ib_leak}
+N 1330 -230 1330 -1000 {lab=pbias}
+N 1330 -1130 1330 -1200 {lab=vdda}
+N 1330 -1100 1440 -1100 {lab=vdda}
+N 1440 -1100 1440 -1200 {lab=vdda}
+N 1290 -1100 1290 -1000 {lab=pbias}
+N 1330 -1070 1330 -1000 {lab=pbias}
+N 1290 -1000 1330 -1000 {lab=pbias}
+N 1330 -1000 1840 -1000 {lab=pbias}
+N 1840 -1000 1840 -1100 {lab=pbias}
+N 1880 -1130 1880 -1200 {lab=vdda}
+N 1880 -1100 1970 -1100 {lab=vdda}
+N 1970 -1100 1970 -1200 {lab=vdda}
+N 1880 -1070 1880 -950 {lab=vbl}
+N 1880 -950 1880 -850 {lab=vbl}
+N 1880 -850 1880 -760 {lab=vbl}
+N 1880 -760 1880 -730 {lab=vbl}
+N 1840 -760 1880 -760 {lab=vbl}
+N 1840 -700 1840 -760 {lab=vbl}
+N 1880 -950 1940 -950 {lab=vbl}
+N 1880 -850 2100 -850 {lab=vbl}
+N 2100 -850 2100 -450 {lab=vbl}
+N 2100 -450 2140 -450 {lab=vbl}
+N 1880 -670 1880 -620 {lab=vbl_mid}
+N 1880 -620 1880 -590 {lab=vbl_mid}
+N 1840 -620 1880 -620 {lab=vbl_mid}
+N 1840 -560 1840 -620 {lab=vbl_mid}
+N 1880 -530 1880 0 {lab=vssa}
+N 1880 -700 2000 -700 {lab=vssa}
+N 2000 -700 2000 -560 {lab=vssa}
+N 1880 -560 2000 -560 {lab=vssa}
+N 2000 -560 2000 0 {lab=vssa}
+N 2180 -480 2180 -1200 {lab=vdda}
+N 2410 -480 2410 -560 {lab=filter}
+N 2570 -480 2570 -560 {lab=filter}
+N 2800 -480 2800 -560 {lab=filter}
+N 2960 -480 2960 -560 {lab=filter}
+N 3190 -480 3190 -560 {lab=filter}
+N 3350 -480 3350 -560 {lab=filter}
+N 2410 -560 2570 -560 {lab=filter}
+N 2570 -560 2800 -560 {lab=filter}
+N 2800 -560 2960 -560 {lab=filter}
+N 2960 -560 3190 -560 {lab=filter}
+N 3190 -560 3350 -560 {lab=filter}
+N 3350 -560 3580 -560 {lab=filter}
+N 3580 -560 3700 -560 {lab=filter}
+N 3700 -560 3960 -560 {lab=filter}
+N 3960 -560 4200 -560 {lab=filter}
+N 2180 -420 2180 -300 {lab=ota_tail}
+N 2410 -420 2410 -300 {lab=ota_tail}
+N 2570 -420 2570 -300 {lab=ota_tail}
+N 2800 -420 2800 -300 {lab=ota_tail}
+N 2960 -420 2960 -300 {lab=ota_tail}
+N 3190 -420 3190 -300 {lab=ota_tail}
+N 3350 -420 3350 -300 {lab=ota_tail}
+N 2180 -300 2410 -300 {lab=ota_tail}
+N 2410 -300 2570 -300 {lab=ota_tail}
+N 2570 -300 2800 -300 {lab=ota_tail}
+N 2800 -300 2960 -300 {lab=ota_tail}
+N 2960 -300 3190 -300 {lab=ota_tail}
+N 3190 -300 3350 -300 {lab=ota_tail}
+N 2180 -300 2180 -180 {lab=ota_tail}
+N 2410 -300 2410 -180 {lab=ota_tail}
+N 2570 -300 2570 -180 {lab=ota_tail}
+N 2800 -300 2800 -180 {lab=ota_tail}
+N 2960 -300 2960 -180 {lab=ota_tail}
+N 3190 -300 3190 -180 {lab=ota_tail}
+N 3350 -300 3350 -180 {lab=ota_tail}
+N 2180 -450 2410 -450 {lab=vssa}
+N 2570 -450 2800 -450 {lab=vssa}
+N 2960 -450 3190 -450 {lab=vssa}
+N 3350 -450 3460 -450 {lab=vssa}
+N 3460 -450 3460 -150 {lab=vssa}
+N 2450 -450 2530 -450 {lab=sense}
+N 2840 -450 2920 -450 {lab=sense}
+N 3230 -450 3310 -450 {lab=sense}
+N 2180 -120 2180 0 {lab=vssa}
+N 2410 -120 2410 0 {lab=vssa}
+N 2570 -120 2570 0 {lab=vssa}
+N 2800 -120 2800 0 {lab=vssa}
+N 2960 -120 2960 0 {lab=vssa}
+N 3190 -120 3190 0 {lab=vssa}
+N 3350 -120 3350 0 {lab=vssa}
+N 2180 -150 2295 -150 {lab=vssa}
+N 2410 -150 2295 -150 {lab=vssa}
+N 2295 -150 2295 0 {lab=vssa}
+N 2570 -150 2685 -150 {lab=vssa}
+N 2800 -150 2685 -150 {lab=vssa}
+N 2685 -150 2685 0 {lab=vssa}
+N 2960 -150 3075 -150 {lab=vssa}
+N 3190 -150 3075 -150 {lab=vssa}
+N 3075 -150 3075 0 {lab=vssa}
+N 3350 -150 3460 -150 {lab=vssa}
+N 3460 -150 3460 0 {lab=vssa}
+N 2140 -150 2100 -150 {lab=ib_leak}
+N 2450 -150 2530 -150 {lab=ib_leak}
+N 2840 -150 2920 -150 {lab=ib_leak}
+N 3230 -150 3310 -150 {lab=ib_leak}
+N 2570 -1130 2570 -1200 {lab=vdda}
+N 2570 -1100 2680 -1100 {lab=vdda}
+N 2680 -1100 2680 -1200 {lab=vdda}
+N 2530 -1100 2490 -1100 {lab=pbias}
+N 2570 -1070 2570 -830 {lab=up_mid}
+N 2570 -800 2680 -800 {lab=vdda}
+N 2680 -800 2680 -1100 {lab=vdda}
+N 2530 -800 2470 -800 {lab=sense}
+N 2570 -770 2570 -560 {lab=filter}
+N 3580 -830 3580 -1200 {lab=vdda}
+N 3580 -770 3580 -560 {lab=filter}
+N 3700 -430 3700 -560 {lab=filter}
+N 3700 -370 3700 0 {lab=vssa}
+N 3960 -430 3960 -560 {lab=filter}
+N 3960 -370 3960 0 {lab=vssa}
+N 4240 -1130 4240 -1200 {lab=vdda}
+N 4240 -1100 4350 -1100 {lab=vdda}
+N 4350 -1100 4350 -1200 {lab=vdda}
+N 4200 -560 4200 -1100 {lab=filter}
+N 4240 -1070 4240 -600 {lab=in}
+N 4240 -600 4240 -180 {lab=in}
+N 4240 -600 4300 -600 {lab=in}
+N 4240 -120 4240 0 {lab=vssa}
+N 4240 -150 4350 -150 {lab=vssa}
+N 4350 -150 4350 0 {lab=vssa}
+N 4200 -150 4160 -150 {lab=ib_leak}
+C {devices/ipin.sym} 2470 -800 0 0 {name=p_sense lab=sense}
+C {devices/iopin.sym} 4300 -600 0 0 {name=p_in lab=in}
+C {devices/opin.sym} 1940 -950 0 0 {name=p_vbl lab=vbl}
+C {devices/ipin.sym} 20 -280 0 0 {name=p_ib_leak lab=ib_leak}
+C {devices/iopin.sym} -100 -1200 0 1 {name=p_vdda lab=vdda}
+C {devices/iopin.sym} -100 0 0 1 {name=p_vssa lab=vssa}
+C {devices/lab_wire.sym} 1075 -150 0 0 {name=l_fold_g23 sig_type=std_logic lab=ib_leak}
+C {devices/lab_wire.sym} 1435 -150 0 0 {name=l_fold_g45 sig_type=std_logic lab=ib_leak}
+C {devices/lab_pin.sym} 1770 -150 0 1 {name=l_fold_g6 sig_type=std_logic lab=ib_leak}
+C {devices/lab_pin.sym} 2100 -150 0 0 {name=l_tl_g1 sig_type=std_logic lab=ib_leak}
+C {devices/lab_wire.sym} 2525 -150 0 0 {name=l_tl_g23 sig_type=std_logic lab=ib_leak}
+C {devices/lab_wire.sym} 2915 -150 0 0 {name=l_tl_g45 sig_type=std_logic lab=ib_leak}
+C {devices/lab_wire.sym} 3305 -150 0 0 {name=l_tl_g67 sig_type=std_logic lab=ib_leak}
+C {devices/lab_pin.sym} 4160 -150 0 0 {name=l_sink_g sig_type=std_logic lab=ib_leak}
+C {devices/lab_wire.sym} 2525 -450 0 0 {name=l_o2_g12 sig_type=std_logic lab=sense}
+C {devices/lab_wire.sym} 2915 -450 0 0 {name=l_o2_g34 sig_type=std_logic lab=sense}
+C {devices/lab_wire.sym} 3305 -450 0 0 {name=l_o2_g56 sig_type=std_logic lab=sense}
+C {devices/lab_wire.sym} 2315 -450 0 0 {name=l_o_b1 sig_type=std_logic lab=vssa}
+C {devices/lab_wire.sym} 2705 -450 0 0 {name=l_o_b2 sig_type=std_logic lab=vssa}
+C {devices/lab_wire.sym} 3095 -450 0 0 {name=l_o_b3 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2490 -1100 0 0 {name=l_up_g sig_type=std_logic lab=pbias}
+C {devices/lab_wire.sym} 1330 -600 0 1 {name=l_pbias sig_type=std_logic lab=pbias}
+C {devices/lab_wire.sym} 2360 -300 0 0 {name=l_ota_tail sig_type=std_logic lab=ota_tail}
+C {devices/lab_wire.sym} 3520 -560 0 0 {name=l_filter sig_type=std_logic lab=filter}
+C {devices/lab_wire.sym} 2570 -950 0 1 {name=l_up_mid sig_type=std_logic lab=up_mid}
+C {devices/lab_wire.sym} 1880 -640 0 1 {name=l_vbl_mid sig_type=std_logic lab=vbl_mid}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -150 0 0 {name=M_REF_1 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -150 0 0 {name=M_REF_2 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=M_REF_3 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 550 -150 0 0 {name=M_REF_4 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M_REF_1 to M_REF_4: diode, four 0.5 nA units} 80 25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4220 -150 0 0 {name=M_SINK W=0.5 L=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 nA sink keeps M_L
+at 1.5 nA or more} 4365 -175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -150 0 0 {name=M_TL_1 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2430 -150 0 1 {name=M_TL_2 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 -150 0 0 {name=M_TL_3 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 -150 0 1 {name=M_TL_4 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -150 0 0 {name=M_TL_5 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3210 -150 0 1 {name=M_TL_6 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3330 -150 0 0 {name=M_TL_7 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M_TL_1 to M_TL_7: 3.5 nA ota tail, 0.5 nA more than the pull-up} 2160 25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 -150 0 0 {name=M_FOLD_1 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 990 -150 0 1 {name=M_FOLD_2 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -150 0 0 {name=M_FOLD_3 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -150 0 1 {name=M_FOLD_4 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -150 0 0 {name=M_FOLD_5 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1710 -150 0 1 {name=M_FOLD_6 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M_FOLD_1 to M_FOLD_6: 3 nA into the pmos diode} 740 25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1310 -1100 0 0 {name=M_PD W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pmos diode} 1455 -1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2550 -1100 0 0 {name=M_UP W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {3 nA pull-up, fast return
+for out below vbl} 2695 -1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2550 -800 0 0 {name=M_UPC W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode gated by out: cuts the pull-up when out
+nears vdda, so the filter falls at the full tail;
+minimum size keeps the coupling from out small} 2695 -825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -1100 0 0 {name=M_VB W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {3 nA into the vbl diodes} 1985 -1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 -700 0 0 {name=M_V1 W=3 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {low vt, vbl 0.86 V at ss_cold} 1820 -715 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -560 0 0 {name=M_V2 W=3 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3/1 so vbl stays under 0.9 V at ss_cold} 1820 -575 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -450 0 0 {name=M_O1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reference side, one unit} 2200 -535 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2430 -450 0 1 {name=M_O2_1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 -450 0 0 {name=M_O2_2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 -450 0 1 {name=M_O2_3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -450 0 0 {name=M_O2_4 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3210 -450 0 1 {name=M_O2_5 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3330 -450 0 0 {name=M_O2_6 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M_O2_1 to M_O2_6: six units, balance the pull-up
+at sense = vbl, small gates on out} 2720 -665 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4220 -1100 0 0 {name=M_L W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {long, reaches 12 nA at ss_cold
+inside the filter range} 4365 -1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3580 -800 2 1 {name=C_LA model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+T {150 fF to vdda} 3675 -815 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -400 0 0 {name=C_LB model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+T {150 fF to vssa; with C_LA it starts
+the filter near mid-supply at power-up} 3715 -340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3960 -400 0 0 {name=C_WF m=1 value=1f}
+T {estimated wire load} 3975 -340 0 0 0.2 0.2 {}
