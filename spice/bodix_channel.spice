@@ -14,8 +14,9 @@ xcmp3 buf th3 phi phib hit3 ib_cmp1 ib_cmp2 vdda vssa bodix_comparator
 * clock drivers
 * phi and phib are taken behind the register clock, so the switches close after the sampling edge
 xclkbuf clk vssd vssd vddd vddd clkd sky130_fd_sc_hd__clkbuf_1
-xphib clkd vssd vssd vddd vddd phib sky130_fd_sc_hd__clkinv_2
-xphi phib vssd vssd vddd vddd phi sky130_fd_sc_hd__clkinv_2
+* the smallest kit clock inverters, each drives about 8 fF of switch gates and 4 fF of wire
+xphib clkd vssd vssd vddd vddd phib sky130_fd_sc_hd__clkinv_1
+xphi phib vssd vssd vddd vddd phi sky130_fd_sc_hd__clkinv_1
 
 * registers
 xreg1 clkd hit1 rst_n vssd vssd vddd vddd q1 sky130_fd_sc_hd__dfrtp_1
@@ -23,11 +24,12 @@ xreg2 clkd hit2 rst_n vssd vssd vddd vddd q2 sky130_fd_sc_hd__dfrtp_1
 xreg3 clkd hit3 rst_n vssd vssd vddd vddd q3 sky130_fd_sc_hd__dfrtp_1
 
 * wire loads, estimated for a 25 x 50 um front end
+* phi and phib are about 30 um of met1 each and clkd about 25 um, at 0.13 fF/um
 cw_out out vssa 3f
 cw_buf buf vssa 8f
-cw_phi phi vssd 10f
-cw_phib phib vssd 10f
-cw_clkd clkd vssd 5f
+cw_phi phi vssd 4f
+cw_phib phib vssd 4f
+cw_clkd clkd vssd 3f
 cw_hit1 hit1 vssd 2f
 cw_hit2 hit2 vssd 2f
 cw_hit3 hit3 vssd 2f
