@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 SHELL := /bin/bash
 
-.PHONY: all netlists sim check signoff pending crossings clean FORCE
+.PHONY: all netlists sim check signoff pending crossings power-split clean FORCE
 
 all: netlists
 
@@ -63,6 +63,10 @@ build/crossings/%.log: FORCE | netlists
 	signoff sim $(CROSSINGS_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
 		--out build/crossings/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
 	@mv $@.part $@
+
+# supply power of each block from its devices' currents, by hand and kept out of CI
+power-split: netlists
+	signoff sim probes/bodix_probes.toml power_split --corner tt --schematic
 
 FORCE:
 

@@ -127,3 +127,134 @@ A second reading of the plan found four more cases. Each was checked with the sh
        a 10000 e hit is 37 to 47 mV, the CSA stays in saturation (lowest out 0.52 V at ff_hot against a cascode
        limit of 0.42 V), and a 1200 e hit 0.5 to 3 us after the large one keeps its step within 5.5 %.
      - recovery bench and its row (at most 10 %), at 0 and 10 nA
+
+Review of the first channel
+---------------------------
+
+The first transistor-level channel was measured case by case on its schematic netlists, each with one ngspice run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - The three 50 % points at tt, after an empty cycle, are 1347, 2473 and 4350 e for 1200, 3000 and 6000 e
+       (+12, -18 and -27 %). The test charges lie 400 to 1000 e from the thresholds, so the codes pass while 2600,
+       4600 and 5400 e read wrongly, and comparator 1's point moves by +125 e after a 7000 e cycle.
+     - serious
+     - A bench that bisects all six points and a project row of at most 15 %. The comparator without R_TH that
+       should meet it was tried three times and is not landed (design notes, Comparator without the threshold
+       resistor). The row stands pending.
+     - thresholds bench and its row threshold_accuracy
+   * - B
+     - R_TH × C2 is 8 to 11 ns against the 12.5 ns phase. At ss_cold comparator 3 gets 45 % of its step in the
+       window, and 23 to 27 % of the previous step is still on thd when the next auto-zero ends. The kit's
+       res_xhigh_po body keeps its 27 C value in ngspice.
+     - serious
+     - Open. Removing R_TH cost the typical-corner codes within the power row in every attempt. The codes row
+       stands pending at ss_cold and ff_hot.
+     - channel bench at every corner; crossings
+   * - C
+     - After a 7000 e cycle at ss_cold, S2 leaves g2 205 mV from d2 at the end of the auto-zero, and pre is pulled
+       96 mV low through M17 and recharged by 0.1 uA only.
+     - serious
+     - Open, with B. The attempts without R_TH settled g2 within 1.8 mV of d2 after a 7000 e cycle at tt, but their
+       gate still carried a 2.5 mV residue through C3.
+     - thresholds bench (after a 7000 e cycle); channel bench
+   * - D
+     - Stage 1 has a gain of 7.9 with 4.0 ns at tt (8.8 and 5.4 ns at ss_cold), stage 2 22 with 7.7 ns (17 and
+       5.6 ns).
+     - serious
+     - The stage budget and its comparison with the stage bench are in the design notes. Unit-matched stages of
+       gain 4 to 5 reached 1.35 to 1.94 ns, and the thresholds still came out 20 to 50 % high (finding 19).
+     - stage budget in the design notes
+   * - E
+     - Dispersion at ss_cold from a +1σ shift of each device of comparator 1 in turn: M3 and M4 72 e, M19 against
+       M26 61 e, S1 and its dummies 49 e, S2 41 e, the stage-2 sink 22 e, M1 12.5 e. Their root sum is 117 e against
+       118 e from 10 samples.
+     - serious
+     - Open. The dispersion row stands pending with its best figure.
+     - dispersion bench (30 samples at ss_cold)
+   * - F
+     - The dispersion bench took each sample's steps from that sample's own sensitivity, which shared threshold
+       lines cannot do.
+     - minor
+     - The bench measures the nominal sensitivity with the kit's mismatch switched off in the same run, and every
+       sample gets those steps.
+     - dispersion bench
+   * - G
+     - Power at tt is 42.8 uW: comparators 16.2 uW, the drivers of phi and phib 7.7 uW, registers 2.7 uW, CSA
+       11.7 uW, buffer 3.5 uW.
+     - serious
+     - M_IN at 4.5 uA, clkinv_1 drivers for phi and phib, and the clock wire loads estimated from the floorplan's
+       lengths (4, 4 and 3 fF). 38.5 uW at tt. The slower CSA costs the 1600 e code at ff_hot.
+     - power bench
+   * - H
+     - The leaf schematics were written by a script from Python tables, as grids of devices joined by net labels,
+       so the tables and not the schematics were the sources.
+     - minor
+     - The script and its tables are removed. The four schematics are drawn in xschem, wired in their signal flow,
+       with each size's reason beside its device, and their netlists were compared with the old ones device by
+       device (unchanged).
+     - make netlists
+
+Review of the comparator change
+-------------------------------
+
+The revised plan was read against the measured first channel. The findings below are those of that reading, with
+their state in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Gain 10 in 2 ns per stage needs about 5.5 uA per comparator against 1.8 uA, and the gate's auto-zero then
+       settles with about 4 ns.
+     - serious
+     - Stages of gain 4 to 5 at 1 to 1.5 ns, about 1.2 and 1.5 uA, gains set by unit-matched diodes. The stage
+       bench met the gains and reached 1.35 to 1.94 ns, and the gate's auto-zero kept a 2.5 mV residue after a
+       7000 e cycle until C3 was halved.
+     - stage budget in the design notes; thresholds bench; power bench
+   * - 15
+     - A shaped threshold step spreads its kick into buf over the line's time constant and moves all three points
+       by +120 to +200 e.
+     - serious
+     - The attempts used the plan's fast step with no R_TH. The landed comparator still has R_TH (finding B).
+     - thresholds bench; channel bench
+   * - 16
+     - A shape copied from the CSA at tt does not follow corners, timing or sensor capacitance.
+     - serious
+     - As 15.
+     - thresholds bench at every corner
+   * - 17
+     - The dispersion split left out S2 (about 63 e with A1·C3 near 36 fF) and the clocked inverter against its
+       pre diode (about 45 e), and the keeper gave a mean offset of about +150 e.
+     - serious
+     - Open. The attempts carried A1·C3 of 70 to 180 fF and a replica at the keeper current, and the decision level
+       was found to depend on the keeper's ratio to the replica (finding 19). No mismatch run of them was made.
+     - dispersion bench
+   * - 18
+     - The power split could not be reached with the phi and phib loads and 1.8 uA per comparator.
+     - serious
+     - 38.5 uW at tt with the landed comparator (finding G). The attempts without R_TH took 46.2 to 51.4 uW.
+     - power bench
+   * - 19
+     - The lag estimate of the plan (5 to 11 % for two stages of 1 to 1.5 ns) assumes a settled step at the gate
+       and an instant decision. The CSA and buffer settle with about 2.7 ns, and the clocked inverter needs 2 to
+       3.4 ns after p passes pre, so stages that meet their targets still switch 20 to 50 % above the thresholds
+       at tt.
+     - serious
+     - Open. It needs a faster front end within the power row, a decision element that samples at the edge, or a
+       threshold path matched to the front end's settling. Recorded with three attempts in the design notes.
+     - thresholds bench; channel bench

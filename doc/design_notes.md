@@ -1,7 +1,8 @@
 # Design notes
 
-Failures met while building the first transistor-level channel, with their cause and the fix that was kept.
-Figures come from block testbenches on the xschem netlists unless a channel bench is named.
+Failures met while building the transistor-level channel, with their cause and the fix that was kept. Figures come
+from block testbenches on the xschem netlists unless a channel bench is named. Notes on earlier cuts that no longer
+describe the circuit are kept under History at the end.
 
 ## Charge-sensitive amplifier
 
@@ -22,6 +23,13 @@ low-Vt, wider cascode device lowered bst, and load units of 1/2 and 0.6/0.15 um 
 **Feedback capacitor spread.** The 6 fF MiM capacitor measures 7.43 fF at ss_cold and 4.76 fF at ff_hot, about
 +-22 % instead of the +-11 % of large MiM capacitors, because the edge term dominates at this size. It sets most of
 the sensitivity spread from corner to corner (19.5 to 27 mV/ke at buf).
+
+**Power at tt.** The channel took 42.8 uW against 40 uW with 5.5 uA in M_IN, two clkinv_2 drivers for phi and phib
+and 25 fF of estimated clock wire. M_IN now runs at 4.5 uA (nine load units instead of eleven), phi and phib come from
+clkinv_1 drivers, and the clock wires are estimated from the floorplan's lengths (4, 4 and 3 fF for phi, phib and
+clkd), which gives 38.5 uW (power bench, `signoff sim signoff/bodix.toml power --corner tt`). The slower CSA costs one
+code at ff_hot, where 1600 e after an empty cycle now reads 000 because comparator 1 is late. ENC rises to 122.7 e
+at ff_hot, and every other front-end row holds at the three corners.
 
 ## Leakage loop
 
@@ -49,26 +57,6 @@ is 0.52 V against a cascode limit of 0.42 V), and a 1200 e hit 0.5 to 3 us later
 tt (recovery bench), most of it the 0.5 nA discharge acting during the window.
 
 ## Comparator
-
-**PMOS diode load of the first stage.** The first stage's output rests at the V_GS of M1, about 0.5 V, so a PMOS
-diode from vdda would be biased at 1.3 V. The diode that sets the stage gain is an NMOS beside M1.
-
-**Half-size dummies on the gate.** The kit clock inverters make phib lead phi, so a dummy on the gate turned on while
-S1 was still closed. The kick on the first stage's output was stored on the coupling capacitor when S2 opened on the
-same edge, which gave about 1200 e of error. A full-size NMOS dummy on the first stage's output, driven by phib,
-replaced the NMOS dummy on the gate.
-
-**Integrating second stage.** In the first cut the second stage had a current-source load, so it integrated the
-signal minus the threshold over the window, and its first inverter tripped 0.2 to 0.3 V away from the second
-stage's auto-zero level. The threshold came out 8800 e late at tt, the comparator never fired at ff_hot, and at
-ss_cold it was right only because the first inverter rested past its switching point. The spread was about 1000 e.
-
-**Two diode-loaded stages and a starved inverter.** With an NMOS diode beside each input transistor both stages had
-a finite gain of about 5.6, but time constants of 4 to 6 ns instead of 2 ns, because d1 carries about 10 fF and d2
-about 7 fF at some 0.5 uA. The threshold pulls the gate down for about 3 ns before the signal arrives, the second
-stage's output then recovers through its diode's share of the current only, and the diode also limits the rise of d2
-for a hit to about 80 mV, which left the current-starved inverter too slow. No 50 % point was found below 14 ke at
-tt, and a fourfold bias current still left it 880 e late.
 
 **Kicks when the switches open.** With one switch and half-size dummies per stage, S1 moved d1 by about +10 mV and S2
 moved d2 by up to -100 mV when phi fell. The first stage's kick reaches g2 through C3 after S2 has opened, so it is
@@ -133,6 +121,79 @@ threshold spread at ss_cold is 132 e over 30 samples (dispersion bench, `signoff
 90 e. It was 129 e while each sample took its steps from its own sensitivity, and every sample now gets the steps of
 the nominal sensitivity.
 
+## Comparator without the threshold resistor
+
+The threshold resistor R_TH delays the step on C2 so that it meets the slow rise of the signal, but its kit body
+keeps its 27 C value in ngspice, only 72 to 78 % of the step has reached C2 by the sampling edge (comparators 1 and
+3 at tt), and its slow recovery costs codes at ss_cold. The comparator was therefore redesigned without it, as two
+common-source stages of gain 4 to 5 and 1 to 1.5 ns each, clamped in the direction that the threshold drives them,
+with gains set by diodes drawn from the input devices' own units. Three attempts were made. None of them keeps the
+locked typical-corner codes row with the power row, so the channel still carries the comparator with R_TH, and the
+codes, threshold_accuracy and dispersion rows stand pending.
+
+### Stage budget
+
+The budget was written before the first run, from gm = (gm/I)·I, A = gm_in/(gm_diode + Σgds) and τ = C_node/(gm_diode
++ Σgds). The temperature moves gm/I by about +18 % at -20 C and -13 % at 70 C, while the unit ratio holds the gain.
+
+| Stage | Current | gm of the input device | Diode and gds | Gain | Node capacitance | τ (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|---|---|
+| 1, M1 six units against a one-unit NMOS diode | 1.2 uA, 1.03 uA in M1 | 21 uS at 20 /V | 3.4 + 1 uS | 4.8 | 7 fF (C3 against g2 4 fF, drains and switches 3 fF) | 1.6, 1.4, 1.85 ns |
+| 2, M2 six PMOS units against a one-unit diode | 1.5 uA, 1.29 uA in M2 | 19 uS at 15 /V | 3.2 + 0.8 uS | 4.7 | 6.5 fF (C4 against p 4 fF, sink and switch 2.5 fF) | 1.6, 1.4, 1.85 ns |
+
+The stage bench of the first attempt (the comparator alone, driven from a stiff source, a 1 mV step 4 ns after the
+auto-zero opens) measured:
+
+| Corner | Stage 1 current, gain, τ | Stage 2 current, gain, τ |
+|---|---|---|
+| tt | 1.35 uA, 4.93, 1.77 ns | 1.53 uA, 4.58, 2.37 ns |
+| ss_cold | 1.27 uA, 4.68, 1.69 ns | 1.43 uA, 3.71, 2.03 ns |
+| ff_hot | 1.35 uA, 4.81, 1.80 ns | 1.59 uA, 5.09, 2.62 ns |
+
+The gains are as budgeted, but the nodes carry 9.4 fF (d1) and 11 fF (d2) instead of 7 and 6.5 fF. Most of the
+excess on d2 is the drain area of the sink, which was fourteen separate 0.42/1 um units, and on d1 the two switches
+and the source. Stage gains first scattered from 3.5 to 6.6 over the corners with M1 drawn as one six-finger device,
+because a multi-finger device is not a copy of the single-finger diode in the kit's models; separate unit instances
+hold the ratio.
+
+### Attempts
+
+All three were simulated in the channel with the real CSA, buffer and threshold lines, by bisection of the 50 % points
+in the same form as the thresholds bench (7 steps from 0.5 to 1.5 times each threshold, after an empty and after a
+7000 e cycle).
+
+1. Stages as budgeted (stage 1 at 1.35 uA, stage 2 at 1.5 uA), C3 37 fF, the pre replica and the keeper at 0.1 uA
+   each, no R_TH. At tt comparators 1 and 2 did not fire at 1.5 times their thresholds, and comparator 3 switched at
+   8180 and 7992 e against 6000 e.
+2. Stage gains of about 4 (five and four units against one), the sink as six 0.42/1 um fingers from a 0.42/4 um
+   diode, which cut d2 to about 7 fF. With C4 of 2.0 by 2.0 um the stage bench gave time constants of 1.35 to
+   1.53 ns and 0.91 to 1.94 ns over the three corners, but comparator 1 still did not fire at 1800 e and comparator
+   3 switched at 7711 e. With C4 of 1.5 by 1.5 um and the keeper at a third of the replica current, so that x starts
+   to fall at p = pre, comparator 1 switched at 1448 e and comparator 3 at 7289 e after an empty cycle. A member of
+   this family with the replica and the keeper at 0.3 uA took 46.2 uW with the 5.5 uA CSA.
+3. As 2, with C3 18 fF and a 0.6 um dummy on d1, the keeper at half the replica current, and a faster front end
+   (Cf of 2.0 by 2.0 um and a 3 uA buffer). At tt the six points were 1102 and 1439, 3340 and 3551, 6773 and
+   6773 e, which puts each test charge on the right side of every threshold. At ss_cold comparator 1 switched at 1636 e after an empty cycle and not below
+   1800 e after a 7000 e cycle, and at ff_hot it fired at 600 e. The channel then took 51.4 uW, and ENC rose to
+   139.5 e at tt. With the present front end the same comparator switched at 905 and 1542 e (comparator 1) and
+   7102 e (comparator 3).
+
+### Cause
+
+The gate does not see a settled signal. The CSA and the buffer settle with about 2.7 ns, so the gate of comparator 3
+crosses its zero only 3 to 4 ns before the sampling edge for a charge 17 % above the threshold. The stages then lag
+by about 2.4 ns, and the clocked inverter needs another 2 to 3.4 ns after p passes pre, because x integrates the
+excess current of M19 over the keeper while p slews at 25 to 35 mV/ns (at 7700 e p passed pre at 35.4 ns and x
+fell through 0.9 V at 38.80 ns, so out rose 0.02 ns after the register clock). With a stiff input the same comparator needs only
+4.6 % (comparator 3) and 12 % (comparator 1) of overdrive. A keeper below the replica current moves the decision
+earlier but makes it depend on temperature and on the swing of the previous cycle. After a 7000 e cycle the gate was
+still 2.5 mV from its zero when S1 opened, because the charge that g2 returns through C3 while S2 settles lands on
+the gate. Comparator 1 switched more than 600 e later after a 7000 e cycle than after an empty one, and 340 e later
+once C3 was halved. A faster front end helps at the cost of the power row: with the comparator of attempt 2, a
+feedback capacitor of 2.2 by 2.2 um moved comparator 3 from 7195 to 6867 e, and a 4 uA buffer to 7008 e. The lag
+estimate in the Operation section of the BODIX architecture (5 to 11 % for two stages of 1 to 1.5 ns) assumes a
+settled step at the gate and an instant decision, and neither holds here.
+
 ## Testbenches
 
 **Mismatch switched back on.** `.csparam` is evaluated again at every reset, so a vector made from mc_mm_switch read
@@ -150,3 +211,30 @@ value that a bench carries across runs is now created before the first analysis,
 **Loop phase at low frequency.** With the leakage loop closed, the CSA loop gain at 1 Hz reads negative, and a phase
 taken relative to its low-frequency value gave a margin of 443 degrees. The margin is now the angle left to -1 at the
 last unity crossing.
+
+**Parallel runs of one bench.** `signoff sim` empties the bench's run folder first, so two corners of the same bench
+started together leave one of them without a log. Corners of one bench are run one after the other.
+
+## History
+
+Notes on the first cuts of the comparator, kept for their figures. None of them describes the present circuit.
+
+**PMOS diode load of the first stage.** The first stage's output rests at the V_GS of M1, about 0.5 V, so a PMOS
+diode from vdda would be biased at 1.3 V. The diode that sets the stage gain is an NMOS beside M1.
+
+**Half-size dummies on the gate.** The kit clock inverters make phib lead phi, so a dummy on the gate turned on while
+S1 was still closed. The kick on the first stage's output was stored on the coupling capacitor when S2 opened on the
+same edge, which gave about 1200 e of error. A full-size NMOS dummy on the first stage's output, driven by phib,
+replaced the NMOS dummy on the gate.
+
+**Integrating second stage.** In the first cut the second stage had a current-source load, so it integrated the
+signal minus the threshold over the window, and its first inverter tripped 0.2 to 0.3 V away from the second
+stage's auto-zero level. The threshold came out 8800 e late at tt, the comparator never fired at ff_hot, and at
+ss_cold it was right only because the first inverter rested past its switching point. The spread was about 1000 e.
+
+**Two diode-loaded stages and a starved inverter.** With an NMOS diode beside each input transistor both stages had
+a finite gain of about 5.6, but time constants of 4 to 6 ns instead of 2 ns, because d1 carries about 10 fF and d2
+about 7 fF at some 0.5 uA. The threshold pulls the gate down for about 3 ns before the signal arrives, the second
+stage's output then recovers through its diode's share of the current only, and the diode also limits the rise of d2
+for a hit to about 80 mV, which left the current-starved inverter too slow. No 50 % point was found below 14 ke at
+tt, and a fourfold bias current still left it 880 e late.
