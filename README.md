@@ -27,14 +27,14 @@ capacitor, so the signal and the threshold meet at one gate and the transistor's
 
 | Cell | Source | Function |
 |---|---|---|
-| bodix_csa | xschem/bodix_csa.sch | Regulated-cascode gain stage (M_IN 8/0.3 um at 5.5 uA, low-Vt cascode and booster), self-cascoded PMOS load, Cf = 6 fF MiM, and a low-Vt PMOS discharge pair on a 1 nA tail that compares out with vbl |
+| bodix_csa | xschem/bodix_csa.sch | Regulated-cascode gain stage (M_IN 8/0.3 um at 4.5 uA, low-Vt cascode and booster), self-cascoded PMOS load, Cf = 6 fF MiM, and a low-Vt PMOS discharge pair on a 1 nA tail that compares out with vbl |
 | bodix_leak | xschem/bodix_leak.sch | vbl reference from ib_leak, a nanoampere transconductor into a 300 fF filter node, M_L that supplies the DC current at in, a 2 nA sink that keeps M_L unidirectional, and a cascode that keeps the loop from relaxing at power-up |
 | bodix_buffer | xschem/bodix_buffer.sch | Low-Vt NMOS follower in its own p-well at 2 uA, driving the three C1 plates |
 | bodix_comparator | xschem/bodix_comparator.sch | C1 and C2 (30 fF each) with a 250 kohm poly resistor that delays the threshold step, an auto-zeroed single-transistor first stage whose NMOS diode gives a finite gain, an auto-zeroed PMOS second stage, a clocked first inverter and an output inverter |
 | bodix_channel | spice/bodix_channel.spice | The leaf cells, the kit clock drivers for phi and phib, three sky130_fd_sc_hd__dfrtp_1, and estimated wire loads |
 
-The schematics are drawn by `tools/schematics/draw.py` from the device tables in `tools/schematics/`, which hold
-every size and its reason. A change of size goes into the table, and the schematic is drawn again.
+The four leaf schematics are the sources. They are drawn in xschem as circuit diagrams, with the reason for each size
+beside its device, and `make netlists` writes their netlists into `build/`.
 
 ### Channel ports
 
@@ -123,7 +123,12 @@ the limits files, and the pending list). It fails unless each configuration exit
     make check
 
 `make netlists` alone writes the leaf cells' netlists from xschem into `build/`. One bench at one corner runs with
-`signoff sim signoff/bodix.toml BENCH --corner tt`.
+`signoff sim signoff/bodix.toml BENCH --corner tt`. Two targets are run by hand and kept out of CI:
+
+| Target | Runs | Results |
+|---|---|---|
+| `make -j2 crossings` | channel, sensitivity, stability and startup at the four crossings of `crossings/bodix_crossings.toml` | doc/crossings.md |
+| `make power-split` | the power bench's stimulus with each block's supply current summed from its devices (`probes/bodix_probes.toml`, with `--schematic`) | Results below |
 
 ## Testbenches
 
@@ -138,7 +143,7 @@ through 200 ohm, and each bias line is an ideal current source with 1 pF.
 | sensitivity | gain_mv_per_ke at buf for 3000 e at the sampling edge, leak_change_pct, operating levels, out_top_margin_v | all |
 | noise | enc_csa_e, enc_ktc_e, enc_e | all |
 | stability | csa_pm_deg, booster_pm_deg, leak_pm_deg (Tian's method, worst of 0 and 10 nA) | all |
-| startup | baseline_error_mv, 100 us after a 10 us supply ramp with clk high | all |
+| startup | baseline_error_mv, 100 us after a 10 us supply ramp with clk high, the worse of 0 and 10 nA of leakage | all |
 | power | total_uw over eight cycles with one 3600 e hit, from vdda, vddd, clock and threshold sources | tt |
 | dispersion | threshold_e of comparator 1 by bisection, one mismatch sample a run, steps from the nominal sensitivity | ss_cold, 30 samples |
 | thresholds | point1_empty_e to point3_full_e, the 50 % points of the three comparators after an empty and after a 7000 e cycle (bisection from 0.5 to 1.5 times the threshold in 7 steps), and error_pct, the worst distance from the thresholds | all |
@@ -165,6 +170,7 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | thresholds bench (56 runs) | 2 min 55 s |
 | dispersion bench, one sample at ss_cold (`--samples 0`) | 40 s |
 | dispersion bench, 30 samples at ss_cold on 8 cores | 3 min 53 s |
+| `make -j2 crossings` (16 runs, two at once) | 1 min 49 s |
 | `make check` in a fresh clone (the whole sign-off, including the planted fault), before the thresholds bench was added | 8.5 to 10 min (two runs) |
 
 ## Layout of the repository
@@ -172,9 +178,10 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | Path | Contents |
 |---|---|
 | xschem/ | leaf-cell schematics and symbols |
-| tools/schematics/ | device tables and the script that draws the schematics |
 | spice/ | the channel subcircuit |
 | benches/ | testbenches, shared stimulus and bias values |
+| crossings/ | the configuration of the crossing runs, outside CI |
+| probes/ | the configuration of by-hand runs that keep the schematic's device names |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that is applied to a copy |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the crossing results |
