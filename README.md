@@ -59,7 +59,7 @@ steps.
 
 ## Results
 
-The table holds the figures of `signoff run signoff/bodix.toml` on this revision. Every figure comes from the
+The table holds the figures of `signoff run signoff/bodix.toml` in `bash .ci/run` on a fresh clone of this revision. Every figure comes from the
 schematic netlists built by xschem, simulated in ngspice with the kit's models at three corners (tt: 1.8 V, 27 C;
 ss_cold: ss, 1.6 V, -20 C, resistors and capacitors high; ff_hot: ff, 1.9 V, 70 C, resistors and capacitors low).
 Nothing is extracted from a layout yet, and no figure comes from a model. Rows that are not met are listed in
@@ -68,25 +68,41 @@ Nothing is extracted from a layout yet, and no figure comes from a model. Rows t
 | Row | Limit | Worst value | Corner | Source | Bench | Status |
 |---|---|---|---|---|---|---|
 | function_typical | at least 4 codes | 4 codes | tt | schematic | channel | met |
-| codes | at least 4 codes | 2 codes | ss_cold | schematic | channel | missed, pending |
-| sensitivity | at least 8 mV/ke | 18.876 mV/ke | ss_cold | schematic | sensitivity | met |
-| enc | at most 150 e | 116.72 e | ff_hot | schematic | noise | met |
-| dispersion | at most 90 e | 131.6 e | ss_cold, sigma of 30 samples | schematic | dispersion | missed, pending |
-| leakage | at most 10 % | 0.25941 % | ff_hot | schematic | sensitivity | met |
-| csa_phase_margin | at least 55 deg | 81.711 deg | tt | schematic | stability | met |
-| power | at most 40 uW | 42.837 uW | tt | schematic | power | missed, pending |
-| booster_phase_margin | at least 45 deg | 68.491 deg | ff_hot | schematic | stability | met |
-| leak_phase_margin | at least 45 deg | 51.475 deg | ss_cold | schematic | stability | met |
-| startup | at most 10 mV | 3.6907 mV | ff_hot | schematic | startup | met |
+| codes | at least 4 codes | 3 codes | ss_cold, ff_hot | schematic | channel | missed, pending |
+| sensitivity | at least 8 mV/ke | 18.547 mV/ke | ss_cold | schematic | sensitivity | met |
+| enc | at most 150 e | 122.67 e | ff_hot | schematic | noise | met |
+| dispersion | at most 90 e | 141.62 e | ss_cold, sigma of 30 samples | schematic | dispersion | missed, pending |
+| leakage | at most 10 % | 0.33036 % | ff_hot | schematic | sensitivity | met |
+| csa_phase_margin | at least 55 deg | 81.690 deg | tt | schematic | stability | met |
+| power | at most 40 uW | 38.471 uW | tt | schematic | power | met |
+| booster_phase_margin | at least 45 deg | 67.367 deg | ff_hot | schematic | stability | met |
+| leak_phase_margin | at least 45 deg | 51.466 deg | ss_cold | schematic | stability | met |
+| startup | at most 10 mV | 3.8193 mV | ff_hot | schematic | startup | met |
 | model_agreement | at most 100 e | not measured |  |  | model | not built, pending |
 | logic_failures | at most 0 failures | not measured |  |  | logic | not built, pending |
 | logic_checks | at least 100 checks | not measured |  |  | logic | not built, pending |
 | flow_setup | at least 0 ns | not measured |  |  | flow | not built, pending |
 | flow_hold | at least 0 ns | not measured |  |  | flow | not built, pending |
 | flow_route | at most 0 violations | not measured |  |  | flow | not built, pending |
-| pileup (stretch) | at least 1 hit | 0 hits | tt | schematic | pileup | missed, gates nothing |
-| recovery (project row) | at most 10 % | 5.5227 % | tt | schematic | recovery | met |
-| threshold_accuracy (project row) | at most 15 % | no value (32.422 % at tt, 26.17 % at ff_hot) | ss_cold | schematic | thresholds | missed, pending |
+| pileup (stretch) | at least 1 hit | 0 hits | all | schematic | pileup | missed, gates nothing |
+| recovery (project row) | at most 10 % | 5.5472 % | tt | schematic | recovery | met |
+| threshold_accuracy (project row) | at most 15 % | no value at ss_cold (35.5 % at ff_hot, 30.9 % at tt) | ss_cold | schematic | thresholds | missed, pending |
+
+The three 50 % points of the thresholds bench, after an empty and after a 7000 e cycle, in electrons:
+
+| Corner | Comparator 1 (1200 e) | Comparator 2 (3000 e) | Comparator 3 (6000 e) |
+|---|---|---|---|
+| tt | 1448, 1570 | 2613, 2707 | 4570, 4195 |
+| ss_cold | 1439, above 1800 (no value) | not reached | not reached |
+| ff_hot | 1627, 1345 | 3293, 2965 | 5930, 5180 |
+
+At ss_cold the bench stops at comparator 1, which does not fire at 1800 e after a 7000 e cycle (the point after an
+empty cycle, 1439 e, comes from `signoff sim signoff/bodix.toml thresholds --corner ss_cold`).
+
+The channel takes 38.5 uW at tt (power bench): 30.6 uW from vdda with the bias lines and 7.8 uW from vddd. By block
+(`make power-split`, device currents of the same stimulus) the CSA takes 9.9 uW, the buffer 3.5 uW, the leak loop
+0.02 uW and each comparator about 5.5 uW (measured on comparator 1), and the bias sources fed from vdda about
+1 uW. The clock drivers and registers share vddd and are not split.
 
 ENC is an estimate from `.noise`: ngspice has no periodic noise analysis, and its devices are silent in transient.
 The CSA and buffer part is the buffer noise weighted by the auto-zero's double sampling 12.5 ns apart
@@ -94,13 +110,13 @@ The CSA and buffer part is the buffer noise weighted by the auto-zero's double s
 referred to the input with the signal per electron measured at the sampling edge in the same deck. The comparator's
 own noise during the decision is not included.
 
-ENC and dispersion added in quadrature give 176 e, against the stretch figure of 126 e (a recorded goal that gates
-nothing). Without mismatch, comparator 1's 50 % point at tt is 1347 e for a threshold of 1200 e
-(`signoff sim signoff/bodix.toml dispersion --corner tt --samples 0`). The channel takes 32.4 uW from vdda and
-10.4 uW from vddd at tt (power bench).
+ENC and dispersion added in quadrature give 188 e, against the stretch figure of 126 e (a recorded goal that gates
+nothing).
 
-The thresholds bench gives no value at ss_cold. There comparator 1 does not fire at 1800 e, the top of its bracket,
-after a 7000 e cycle, and a search that finds no 50 % point inside its bracket exits non-zero.
+The comparator still carries its 250 kohm threshold resistor. Three designs without it were simulated and none kept
+the typical-corner codes within the power row. Their figures and the cause (the front end's 2.7 ns settling and the
+clocked inverter's decision time) are recorded in doc/design_notes.md, under Comparator without the threshold
+resistor.
 
 The CSA and the comparator each have a configuration of kind analog (`signoff/bodix_csa.toml` and
 `signoff/bodix_comparator.toml`) with one row on the drawn block. Neither block is drawn yet, so both rows stand
@@ -171,7 +187,7 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | dispersion bench, one sample at ss_cold (`--samples 0`) | 40 s |
 | dispersion bench, 30 samples at ss_cold on 8 cores | 3 min 53 s |
 | `make -j2 crossings` (16 runs, two at once) | 1 min 49 s |
-| `make check` in a fresh clone (the whole sign-off, including the planted fault), before the thresholds bench was added | 8.5 to 10 min (two runs) |
+| `bash .ci/run` in a fresh clone (three configurations, both planted faults) | 12 min |
 
 ## Layout of the repository
 
