@@ -258,3 +258,10 @@ their state in this design.
      - Open. It needs a faster front end within the power row, a decision element that samples at the edge, or a
        threshold path matched to the front end's settling. Recorded with three attempts in the design notes.
      - thresholds bench; channel bench
+   * - 20
+     - The dispersion split of the plan adds static offsets, which the auto-zero removes. In the landed comparator
+       the spread follows the late part of the decision instead: comparator 1's mean 50 % point at ss_cold is
+       near 1520 e, and more stage current moved the mean to 1325 e and the sigma from 139 to 103 e.
+     - serious
+     - Open. Three sizing attempts are recorded in the design notes, the best within the power row being 139.4 e.
+     - dispersion bench

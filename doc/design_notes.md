@@ -194,6 +194,27 @@ feedback capacitor of 2.2 by 2.2 um moved comparator 3 from 7195 to 6867 e, and 
 estimate in the Operation section of the BODIX architecture (5 to 11 % for two stages of 1 to 1.5 ns) assumes a
 settled step at the gate and an instant decision, and neither holds here.
 
+## Threshold dispersion
+
+The spread of comparator 1 follows its late decision. At ss_cold its mean 50 % point over the samples is about
+1520 e, some 320 e above the 1200 e threshold, because the two stages (5.4 and 5.6 ns) have made only part of their
+step by the sampling edge. The auto-zero removes each device's own offset, but a sample whose stage gain or time
+constant differs needs a different overdrive at the edge, so the spread grows with the late part. Three attempts were
+made on the comparator with R_TH, each a 30-sample run at ss_cold (`signoff sim CONFIG dispersion --corner ss_cold
+--samples 30` on a copy of the channel configuration whose comparator netlist carried the change; the copies are not
+kept).
+
+| Attempt | Change | Sigma | Mean 50 % point |
+|---|---|---|---|
+| 1 | M19 and its precharge diode M26 at four times the area (1.68/0.3 and 3.36/0.3 um), C4 of 2.6 by 2.6 um to keep the coupling onto p | 139.4 e | 1521 e |
+| 2 | the first stage's diode M3 and source M4 at four times the area (0.84/1 um) | no figure: 14 of 30 samples did not fire at 2200 e, the top of the bracket | about 2000 e |
+| 3 | as 1, with the first stage's source and the second stage's sink 1.5 times wider | 102.7 e | 1325 e |
+
+The third attempt confirms the mechanism, since more current in the stages moved the mean and the spread together,
+but it took 44.4 uW at tt (power bench) against the 40 uW row, read 2 of 4 codes at ss_cold (channel bench) and
+left the error at tt at 29.3 % (thresholds bench). The landed comparator keeps its sizes and its
+141.6 e, and the row stands pending until the comparator decides on a settled signal.
+
 ## Testbenches
 
 **Mismatch switched back on.** `.csparam` is evaluated again at every reset, so a vector made from mc_mm_switch read
