@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 SHELL := /bin/bash
 
-.PHONY: all netlists sim check signoff pending crossings power-split clean FORCE
+.PHONY: all netlists layout sim check signoff pending crossings power-split clean FORCE
 
 all: netlists
 
@@ -23,6 +23,15 @@ build/%.spice: xschem/%.sch xschem/%.sym
 		-o $(CURDIR)/build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bodix_*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
+	@test -s $@ || { echo "no layout written for $*"; exit 1; }
+
 sim: netlists
 	signoff sim $(CONFIG) channel --corner tt
 
@@ -34,7 +43,7 @@ pending:
 	@cat signoff/pending
 
 # a configuration passes only with exit 0 and a last line of SIGNOFF PASS or OPEN
-check: netlists
+check: netlists layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rm -f build/verdicts.txt
 	@for config in $(CONFIGS); do \

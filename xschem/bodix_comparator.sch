@@ -46,21 +46,9 @@ N 7060 0 7620 0 {lab=vssa}
 N 7620 0 7720 0 {lab=vssa}
 N 7720 0 8120 0 {lab=vssa}
 N 8120 0 8220 0 {lab=vssa}
-N 0 -660 200 -660 {lab=in}
-N 200 -660 200 -690 {lab=in}
 N 0 -600 360 -600 {lab=th}
 N 360 -600 360 -570 {lab=th}
-N 360 -510 360 -480 {lab=thd}
-N 360 -480 500 -480 {lab=thd}
-N 500 -480 500 -690 {lab=thd}
-N 340 -540 300 -540 {lab=vssa}
-N 300 -540 300 0 {lab=vssa}
-N 200 -750 200 -800 {lab=g}
-N 500 -750 500 -800 {lab=g}
-N 200 -800 500 -800 {lab=g}
-N 500 -800 800 -800 {lab=g}
 N 800 -800 1500 -800 {lab=g}
-N 800 -740 800 0 {lab=vssa}
 N 1120 -1130 1120 -1200 {lab=vdda}
 N 1120 -1100 1220 -1100 {lab=vdda}
 N 1220 -1100 1220 -1200 {lab=vdda}
@@ -99,7 +87,6 @@ N 1840 -100 1840 0 {lab=vssa}
 N 1740 -250 1960 -250 {lab=d1}
 N 1960 -250 2140 -250 {lab=d1}
 N 2140 -250 2220 -250 {lab=d1}
-N 1960 -190 1960 0 {lab=vssa}
 N 2220 -130 2220 -250 {lab=d1}
 N 2180 -100 2140 -100 {lab=d1}
 N 2140 -100 2140 -250 {lab=d1}
@@ -128,8 +115,6 @@ N 3000 -480 3000 -610 {lab=g2}
 N 3000 -610 3000 -690 {lab=g2}
 N 3000 -690 3000 -1100 {lab=g2}
 N 3000 -1100 3200 -1100 {lab=g2}
-N 3000 -400 3120 -400 {lab=g2}
-N 3120 -340 3120 0 {lab=vssa}
 N 3240 -1130 3240 -1200 {lab=vdda}
 N 3240 -1100 3340 -1100 {lab=vdda}
 N 3340 -1100 3340 -1200 {lab=vdda}
@@ -161,7 +146,6 @@ N 3820 -100 3920 -100 {lab=vssa}
 N 3920 -100 3920 0 {lab=vssa}
 N 3820 -700 4120 -700 {lab=d2}
 N 4120 -700 4400 -700 {lab=d2}
-N 4120 -640 4120 0 {lab=vssa}
 N 4400 -700 4400 -730 {lab=d2}
 N 4400 -790 4400 -1000 {lab=p}
 N 4400 -1000 4640 -1000 {lab=p}
@@ -198,13 +182,9 @@ N 5820 -400 5820 0 {lab=vssa}
 N 5720 -560 5960 -560 {lab=pre}
 N 5960 -560 5960 -530 {lab=pre}
 N 5960 -470 5960 0 {lab=vssa}
-N 5960 -560 6200 -560 {lab=pre}
-N 6200 -500 6200 0 {lab=vssa}
 N 6520 -1000 6520 -400 {lab=p}
 N 6520 -400 6520 -100 {lab=p}
 N 6520 -100 6700 -100 {lab=p}
-N 6520 -400 6340 -400 {lab=p}
-N 6340 -340 6340 0 {lab=vssa}
 N 6600 -1100 6700 -1100 {lab=phib}
 N 6740 -1130 6740 -1200 {lab=vdda}
 N 6740 -1100 6840 -1100 {lab=vdda}
@@ -227,7 +207,6 @@ N 7120 -820 7120 -700 {lab=x}
 N 7120 -700 6740 -700 {lab=x}
 N 6740 -500 7060 -500 {lab=x}
 N 7060 -500 7540 -500 {lab=x}
-N 7060 -440 7060 0 {lab=vssa}
 N 7540 -1100 7540 -500 {lab=x}
 N 7540 -500 7540 -100 {lab=x}
 N 7540 -1100 7580 -1100 {lab=x}
@@ -255,6 +234,38 @@ N 8120 -130 8120 -160 {lab=ib_cmp2}
 N 8120 -160 8080 -160 {lab=ib_cmp2}
 N 8080 -160 8080 -100 {lab=ib_cmp2}
 N 8080 -160 8000 -160 {lab=ib_cmp2}
+N 0 -660 160 -660 {lab=in}
+N 160 -660 240 -660 {lab=in}
+N 160 -660 160 -690 {lab=in}
+N 240 -660 240 -690 {lab=in}
+N 160 -750 160 -800 {lab=g}
+N 240 -750 240 -800 {lab=g}
+N 460 -750 460 -800 {lab=g}
+N 540 -750 540 -800 {lab=g}
+N 160 -800 240 -800 {lab=g}
+N 240 -800 460 -800 {lab=g}
+N 460 -800 540 -800 {lab=g}
+N 540 -800 800 -800 {lab=g}
+N 460 -690 460 -650 {lab=thd}
+N 540 -690 540 -650 {lab=thd}
+N 460 -650 500 -650 {lab=thd}
+N 500 -650 540 -650 {lab=thd}
+N 500 -650 500 -190 {lab=thd}
+N 360 -190 500 -190 {lab=thd}
+N 360 -510 360 -490 {}
+N 360 -430 360 -410 {}
+N 360 -350 360 -330 {}
+N 360 -270 360 -250 {}
+N 340 -540 300 -540 {lab=vssa}
+N 340 -460 300 -460 {lab=vssa}
+N 340 -380 300 -380 {lab=vssa}
+N 340 -300 300 -300 {lab=vssa}
+N 340 -220 300 -220 {lab=vssa}
+N 300 -540 300 -460 {lab=vssa}
+N 300 -460 300 -380 {lab=vssa}
+N 300 -380 300 -300 {lab=vssa}
+N 300 -300 300 -220 {lab=vssa}
+N 300 -220 300 0 {lab=vssa}
 C {devices/ipin.sym} 0 -660 0 0 {name=p_in lab=in}
 C {devices/ipin.sym} 0 -600 0 0 {name=p_th lab=th}
 C {devices/ipin.sym} 960 -1025 0 0 {name=p_phi lab=phi}
@@ -265,7 +276,7 @@ C {devices/iopin.sym} 8000 -160 0 1 {name=p_ib_cmp2 lab=ib_cmp2}
 C {devices/iopin.sym} -100 -1200 0 1 {name=p_vdda lab=vdda}
 C {devices/iopin.sym} -100 0 0 1 {name=p_vssa lab=vssa}
 C {devices/lab_wire.sym} 680 -800 0 0 {name=l_g sig_type=std_logic lab=g}
-C {devices/lab_wire.sym} 450 -480 0 0 {name=l_thd sig_type=std_logic lab=thd}
+C {devices/lab_wire.sym} 430 -190 0 0 {name=l_thd sig_type=std_logic lab=thd}
 C {devices/lab_pin.sym} 1200 -1025 0 1 {name=l_late sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1640 -700 0 0 {name=l_m7_g sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1860 -700 0 1 {name=l_m7_b sig_type=std_logic lab=vssa}
@@ -293,15 +304,23 @@ C {devices/lab_pin.sym} 7020 -1100 0 0 {name=l_m28_g sig_type=std_logic lab=ib_c
 C {devices/lab_pin.sym} 7020 -850 0 0 {name=l_m27_g sig_type=std_logic lab=out}
 C {devices/lab_wire.sym} 7120 -975 0 0 {name=l_keep sig_type=std_logic lab=keep}
 C {devices/lab_wire.sym} 7300 -500 0 0 {name=l_x sig_type=std_logic lab=x}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -720 0 0 {name=C1 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
-T {30 fF, same shape as C2
-so the ratio holds} 295 -770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -720 0 0 {name=C2 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
-T {30 fF, threshold into the gate} 600 -775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 360 -540 0 0 {name=R_TH W=0.35 L=35 model=res_xhigh_po spiceprefix=X mult=1}
-T {about 250 kohm, the threshold step
-arrives with the signal, so stage 2
-sees no long dip} 320 -465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -720 0 0 {name=C1a model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -720 0 0 {name=C1b model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+T {C1, two 15 fF units interleaved with C2's,
+same shape so the ratio holds} 60 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -720 0 0 {name=C2a model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -720 0 0 {name=C2b model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+T {C2, two 15 fF units,
+threshold into the gate} 440 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 360 -540 0 0 {name=R_TH1 W=0.35 L=7.02 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 360 -460 0 0 {name=R_TH2 W=0.35 L=7.02 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 360 -380 0 0 {name=R_TH3 W=0.35 L=7.02 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 360 -300 0 0 {name=R_TH4 W=0.35 L=7.02 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 360 -220 0 0 {name=R_TH5 W=0.35 L=7.02 model=res_xhigh_po spiceprefix=X mult=1}
+T {R_TH, five 7.02 um segments in
+series, about 250 kohm: the
+threshold step arrives with the
+signal, so stage 2 sees no long dip} 20 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 8100 -1100 0 0 {name=M10 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {ib_cmp1 diode, 0.1 uA per cell} 8235 -1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8100 -100 0 0 {name=M11 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -379,17 +398,3 @@ T {output inverter} 7735 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7600 -1100 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {minimum, drives one
 register input} 7735 -1125 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 -770 0 0 {name=CW1 m=1 value=1f}
-T {estimated wire load} 850 -780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1960 -220 0 0 {name=CW2 m=1 value=0.5f}
-T {estimated wire load} 1975 -180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3120 -370 0 0 {name=CW3 m=1 value=0.5f}
-T {estimated wire load} 3170 -385 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4120 -670 0 0 {name=CW4 m=1 value=0.5f}
-T {estimated wire load} 4175 -685 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6340 -370 0 0 {name=CW5 m=1 value=0.3f}
-T {estimated wire load} 6390 -385 0 0 0.2 0.2 {}
-C {devices/capa.sym} 7060 -470 0 0 {name=CW6 m=1 value=0.5f}
-T {estimated wire load} 7115 -485 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6200 -530 0 0 {name=CW7 m=1 value=0.5f}
-T {estimated wire load} 6255 -545 0 0 0.2 0.2 {}
