@@ -119,14 +119,16 @@ clocked inverter's decision time) are recorded in doc/design_notes.md, under Com
 resistor.
 
 The CSA and the comparator each have a configuration of kind analog (`signoff/bodix_csa.toml` and
-`signoff/bodix_comparator.toml`) with one row on the drawn block. Neither block is drawn yet, so both rows stand
-pending and `signoff run` ends in `SIGNOFF OPEN` for both.
+`signoff/bodix_comparator.toml`) with one row on the drawn block. The comparator is drawn by
+`layout/bodix_comparator.tcl` (408.8 um²) and passes DRC in the KLayout and Magic decks and LVS, but its extracted
+netlist makes 2 of the 4 decisions at every corner, so its row stands pending (design notes, Comparator layout). The
+CSA is not drawn yet. `signoff run` ends in `SIGNOFF OPEN` for both.
 
 ## Use
 
-The tools that the project needs are ngspice, xschem, the SKY130 kit under `PDK_ROOT`, GNU make, and `signoff`, the
-sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; `SIGNOFF OPEN`
-means that every miss is on the pending list.
+The tools that the project needs are ngspice, xschem, Magic, the SKY130 kit under `PDK_ROOT`, GNU make, and
+`signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff` means signed off;
+`SIGNOFF OPEN` means that every miss is on the pending list.
 
 Build the netlists and run the channel bench at the typical corner:
 
@@ -138,8 +140,9 @@ the limits files, and the pending list). It fails unless each configuration exit
 
     make check
 
-`make netlists` alone writes the leaf cells' netlists from xschem into `build/`. One bench at one corner runs with
-`signoff sim signoff/bodix.toml BENCH --corner tt`. Two targets are run by hand and kept out of CI:
+`make netlists` alone writes the leaf cells' netlists from xschem into `build/`, and `make layout` runs each
+`layout/bodix_*.tcl` in Magic, which writes `build/layout/CELL.gds`. `make check` builds both first. One bench at one
+corner runs with `signoff sim signoff/bodix.toml BENCH --corner tt`. Two targets are run by hand and kept out of CI:
 
 | Target | Runs | Results |
 |---|---|---|
@@ -165,6 +168,7 @@ through 200 ohm, and each bias line is an ideal current source with 1 pF.
 | thresholds | point1_empty_e to point3_full_e, the 50 % points of the three comparators after an empty and after a 7000 e cycle (bisection from 0.5 to 1.5 times the threshold in 7 steps), and error_pct, the worst distance from the thresholds | all |
 | pileup | second_hit_detected | all |
 | recovery | second_hit_change_pct and undershoot_mv: a 1200 e hit 0.5 to 3 us after a 10000 e hit | all |
+| comparator | decisions_correct: comparator 1 for 800 and 1600 e against 1200 e after an empty and after a 7000 e cycle, driven by a modelled CSA step through the real buffer, with comparators 2 and 3 on buf and a register on out | tt, ss_cold, ff_hot |
 
 ### Run times
 
@@ -183,6 +187,7 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | power bench | 21 s |
 | pileup bench | 17 s |
 | recovery bench | 25 s |
+| comparator bench on the extracted netlist (6 runs) | 16 s |
 | thresholds bench (56 runs) | 2 min 55 s |
 | dispersion bench, one sample at ss_cold (`--samples 0`) | 40 s |
 | dispersion bench, 30 samples at ss_cold on 8 cores | 3 min 53 s |
@@ -194,6 +199,7 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | Path | Contents |
 |---|---|
 | xschem/ | leaf-cell schematics and symbols |
+| layout/ | Magic scripts that draw the leaf cells |
 | spice/ | the channel subcircuit |
 | benches/ | testbenches, shared stimulus and bias values |
 | crossings/ | the configuration of the crossing runs, outside CI |

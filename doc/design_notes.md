@@ -194,6 +194,65 @@ feedback capacitor of 2.2 by 2.2 um moved comparator 3 from 7195 to 6867 e, and 
 estimate in the Operation section of the BODIX architecture (5 to 11 % for two stages of 1 to 1.5 ns) assumes a
 settled step at the gate and an instant decision, and neither holds here.
 
+## Comparator layout
+
+The comparator is drawn by layout/bodix_comparator.tcl with the kit's Magic generators. It measures 24.85 by
+16.45 um (408.8 um², the area figure of `signoff run`), more than three times the 12 by 10 um that the floorplan
+allows. The transistors sit in one NMOS row and one PMOS row with met2 tracks between them, the threshold resistor
+lies as five 7.02 um xhigh_po segments in series under the C1 and C2 array, and the L = 4 um mirrors of ib_cmp1 and
+ib_cmp2 are rows of rotated devices with a dummy at each end, beside the resistor. C1 and C2 are two 2.58 by 2.58 um
+units each, cross-coupled in a 2 by 2 array, and the schematic carries the same units and segments. From the kit's
+model equations at the typical corner a pair of units gives 30.55 fF against 30.50 fF for the former 3.72 um square,
+and the five segments 257.8 kohm against 257.9 kohm.
+
+**MiM spacing to unrelated metal3.** The first array had 0.44 um between bottom plates. Magic's rules keep any
+metal3 that is not a capacitor's own plate 1.34 um from its MiM layer, and the KLayout deck keeps bottom plates
+1.2 um apart. The units are now 1.54 um apart, C1's plates are joined on met4 around the array and C2's on met2
+under it, and each top plate reaches the circuit through a metal3 island at least 1.34 um from every capacitor. A
+via2 must also stay 0.1 um from the MiM layer, so the bottom-plate vias sit in the plate margin.
+
+**Stacked mirror.** The five L = 4 um PMOS devices of the ib_cmp1 mirror were first stacked at a 1.0 um pitch, which
+broke the poly spacing and the poly contact to diffusion rules. At a legal pitch the stack reached the vssa track,
+so the devices are now a row of rotated transistors with 0.85 um between each gate contact and the next diffusion.
+
+**Diffusion to the ring.** M3 and the NMOS mirror were 0.24 to 0.26 um from the p+ substrate ring, against 0.27 um,
+and were moved inwards.
+
+**Metal spacing at vias.** Via pads and stubs of different nets came 0.04 to 0.135 um apart in seven places (for
+example the d2 via of M2 against the vdda track, the late and out vias on one met2 track, and the pre link against
+M17's drain). The vias were moved, or the two shapes merged where they share a net.
+
+**Metal3 islands.** A lone via2 or via3 leaves 0.11 um² of metal3, under the 0.24 um² minimum area, so every island
+is 0.5 by 0.5 um.
+
+**LVS.** The label th first sat on the resistor's own metal1, inside the generated cell, and signoff reads ports only
+from shapes of the top cell, so a top-cell strip now carries it. The first extraction then split g in two, because the
+switch-side bridge and the link to M1's gate had no via between them.
+
+**Junction area of shorted dummies.** Magic gives the terminal of a dummy whose source and drain share a net the
+diffusion area of the whole net (M6 on d1 gets as = 1.827 um², the sum of every d1 junction), so the extracted netlist
+counts the junctions of d1, g, p and g2 twice. Setting those areas to the dummies' own did not change any decision.
+
+### Extracted decisions
+
+`signoff run signoff/bodix_comparator.toml` simulates the decision bench on the extracted netlist. The schematic
+figures come from `signoff sim signoff/bodix_comparator.toml comparator --corner C --schematic` with the split units.
+
+| Corner | Extracted | Schematic |
+|---|---|---|
+| tt | 2 | 4 |
+| ss_cold | 2 | 3 |
+| ff_hot | 2 | 4 |
+
+On the extracted netlist 1600 e is missed at every corner, after an empty and after a 7000 e cycle, and at tt even
+2100 e is missed. The extraction adds 5.5 fF of wiring to d1, 7.0 fF to d2, 3.9 fF to p and 6.8 fF to g (4.5 fF of
+it is coupling from the top plates to in and thd), where the schematic now carries none and first carried estimates
+of 0.3 to 1 fF. In the first routing g also ran 8 um beside phi on the next met2 track (1.0 fF), which turns a phi
+edge into about 25 mV on g, so g is now joined at the switch and reaches M1's gate within the row. With every
+extracted wiring capacitance removed, the extracted devices give 4 decisions at tt. With half of it they give 2 and with
+a quarter 3. The wiring of d1 alone costs both 1600 e cases, and that of d2 or of p alone the case after a 7000 e
+cycle. The decision needs a faster comparator or a far smaller layout, not a local change of routing.
+
 ## Testbenches
 
 **Mismatch switched back on.** `.csparam` is evaluated again at every reset, so a vector made from mc_mm_switch read
@@ -211,6 +270,11 @@ value that a bench carries across runs is now created before the first analysis,
 **Loop phase at low frequency.** With the leakage loop closed, the CSA loop gain at 1 Hz reads negative, and a phase
 taken relative to its low-frequency value gave a margin of 443 degrees. The margin is now the angle left to -1 at the
 last unity crossing.
+
+**Neighbouring comparators in the decision bench.** With only the other two comparators' C1 on buf, their far
+plates held at a fixed level, the schematic fired for 800 e after a 7000 e cycle at tt, because the threshold steps
+of comparators 2 and 3 no longer kicked buf. The comparator bench carries comparators 2 and 3 whole, with their
+threshold lines at 3000 and 6000 e.
 
 **Parallel runs of one bench.** `signoff sim` empties the bench's run folder first, so two corners of the same bench
 started together leave one of them without a log. Corners of one bench are run one after the other.
