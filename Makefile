@@ -9,8 +9,9 @@ CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/cros
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 SHELL := /bin/bash
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists sim check signoff pending crossings power-split clean FORCE
+.PHONY: all netlists layout pictures sim check signoff pending crossings power-split clean FORCE
 
 all: netlists
 
@@ -23,6 +24,19 @@ build/%.spice: xschem/%.sch xschem/%.sym
 		-o $(CURDIR)/build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bodix_*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
+	@test -s $@ || { echo "no layout written for $*"; exit 1; }
+
+# a picture of each layout for the documents, by hand
+pictures: $(LAYOUTS)
+	@for gds in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py $$gds || exit 1; done
+
 sim: netlists
 	signoff sim $(CONFIG) channel --corner tt
 
@@ -34,7 +48,7 @@ pending:
 	@cat signoff/pending
 
 # a configuration passes only with exit 0 and a last line of SIGNOFF PASS or OPEN
-check: netlists
+check: netlists layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rm -f build/verdicts.txt
 	@for config in $(CONFIGS); do \

@@ -15,8 +15,7 @@ N 1620 -1000 1740 -1000 {lab=vdda}
 N 1740 -1000 2020 -1000 {lab=vdda}
 N 2020 -1000 2140 -1000 {lab=vdda}
 N -260 0 140 0 {lab=vssa}
-N 140 0 800 0 {lab=vssa}
-N 800 0 1120 0 {lab=vssa}
+N 140 0 1120 0 {lab=vssa}
 N 1120 0 1220 0 {lab=vssa}
 N 1220 0 2020 0 {lab=vssa}
 N 2020 0 2140 0 {lab=vssa}
@@ -50,9 +49,7 @@ N 580 -670 580 -100 {lab=in}
 N 300 -470 300 -100 {lab=in}
 N 260 -100 300 -100 {lab=in}
 N 300 -100 580 -100 {lab=in}
-N 580 -100 800 -100 {lab=in}
-N 800 -100 1080 -100 {lab=in}
-N 800 -40 800 0 {lab=vssa}
+N 580 -100 1080 -100 {lab=in}
 N 1120 -930 1120 -1000 {lab=vdda}
 N 1120 -900 1000 -900 {lab=vdda}
 N 1000 -900 1000 -1000 {lab=vdda}
@@ -63,11 +60,8 @@ N 1160 -900 1160 -780 {lab=ib_csa}
 N 1160 -780 1160 -700 {lab=ib_csa}
 N 1120 -750 1120 -600 {lab=out}
 N 1120 -600 1120 -530 {lab=out}
-N 1120 -600 1250 -600 {lab=out}
-N 1250 -600 1350 -600 {lab=out}
-N 1250 -540 1250 -500 {lab=vssa}
-N 1120 -500 1250 -500 {lab=vssa}
-N 1250 -500 1300 -500 {lab=vssa}
+N 1120 -600 1350 -600 {lab=out}
+N 1120 -500 1300 -500 {lab=vssa}
 N 1020 -500 1080 -500 {lab=cg}
 N 1120 -470 1120 -300 {lab=drain_in}
 N 1120 -300 1120 -130 {lab=drain_in}
@@ -157,10 +151,6 @@ T {low vt, body at vdda, weak inversion,
 g_F near 8 nS, tail stays between in and vdda} 715 -725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -700 0 1 {name=M_DB W=0.42 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {matches M_DA} -160 -725 0 1 0.2 0.2 {}
-C {devices/capa.sym} 800 -70 0 0 {name=C_WIN m=1 value=2f}
-T {estimated wire load} 870 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1250 -570 0 0 {name=C_WOUT m=1 value=2f}
-T {estimated wire load} 1315 -565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=C_BST model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 T {10 fF, booster margin
 near 69 deg} 2545 -415 0 0 0.2 0.2 {}
