@@ -62,87 +62,97 @@ set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
+set cap sky130_fd_pr__cap_mim_m3_1
 set pitch 2.86
+set outx 8.6
 
-# pmos mirror, three stacks of 1/2 units over 0.6/0.15 self-cascodes
-# each stack: name, A row y, U row y, side of U (-1 below), first A x, units
+# pmos mirror: three stacks of 1/2 units over their 0.6/0.15 self-cascodes
+# stack, unit row y, cascode row y, 1 with the cascodes below, first unit x, roles
 set stacks {
-    top    14.15 12.85 -1 5.23 {dummy load ref boost dummy}
-    middle 10.31 11.61  1 3.80 {dummy load load load load dummy}
-    bottom  8.67  7.37 -1 3.80 {dummy load load load load dummy}
+    top    14.15 12.85  1 4.68 {dummy load ref boost dummy}
+    middle 10.31 11.61 -1 3.25 {dummy load load load load dummy}
+    bottom  8.67  7.37  1 3.25 {dummy load load load load dummy}
 }
-foreach {stack ya yu side x0 roles} $stacks {
-    set s [expr {-$side}]
-    if {$s > 0} {set agate {topc 1 botc 0}; set ugate {topc 0 botc 1}} else {set agate {topc 0 botc 1}; set ugate {topc 1 botc 0}}
+foreach {stack yunit ycas s x0 roles} $stacks {
+    if {$s > 0} {
+        set unitgate {topc 1 botc 0}
+        set casgate {topc 0 botc 1}
+    } else {
+        set unitgate {topc 0 botc 1}
+        set casgate {topc 1 botc 0}
+    }
     set actives {}
     set loads {}
     set drains {}
     for {set k 0} {$k < [llength $roles]} {incr k} {
         set role [lindex $roles $k]
-        set xa [expr {$x0 + $k * $pitch}]
-        set xu [expr {$xa + 1.365}]
-        device ${stack}_a$k $pfet 0 $xa $ya w 1 l 2 {*}$agate
-        device ${stack}_u$k $pfet 0 $xu $yu w 0.6 l 0.15 {*}$ugate
+        set xunit [expr {$x0 + $k * $pitch}]
+        set xcas [expr {$xunit + 1.365}]
+        device ${stack}_unit$k $pfet 0 $xunit $yunit w 1 l 2 {*}$unitgate
+        device ${stack}_cascode$k $pfet 0 $xcas $ycas w 0.6 l 0.15 {*}$casgate
 
-        # A drain down to U source
-        rect m1 [expr {$xa + 1.03}] [expr {min($ya - $s*0.5, $yu + $s*0.3)}] [expr {$xa + 1.26}] [expr {max($ya - $s*0.5, $yu + $s*0.3)}]
-        via 1 [expr {$xa - 1.145}] $ya
+        # unit drain straight to the cascode source
+        rect m1 [expr {$xunit + 1.03}] [expr {min($yunit - $s*0.5, $ycas + $s*0.3)}] [expr {$xunit + 1.26}] [expr {max($yunit - $s*0.5, $ycas + $s*0.3)}]
+        via 1 [expr {$xunit - 1.145}] $yunit
 
+        # dummies: every terminal on vdda
         if {$role eq "dummy"} {
-            via 1 [expr {$xa + 1.145}] $ya
-            rect m1 [expr {$xa - 1.26}] [expr {min($ya + $s*0.4, $ya + $s*0.935)}] [expr {$xa - 0.9}] [expr {max($ya + $s*0.4, $ya + $s*0.935)}]
-            rect m1 [expr {$xu - 0.335}] [expr {min($yu + $s*0.3, $yu + $s*0.53)}] [expr {$xu + 0.335}] [expr {max($yu + $s*0.3, $yu + $s*0.53)}]
-            rect m1 [expr {$xu - 0.335}] [expr {min($yu - $s*0.3, $yu - $s*0.735)}] [expr {$xu - 0.04}] [expr {max($yu - $s*0.3, $yu - $s*0.735)}]
+            via 1 [expr {$xunit + 1.145}] $yunit
+            rect m1 [expr {$xunit - 1.26}] [expr {min($yunit + $s*0.4, $yunit + $s*0.935)}] [expr {$xunit - 0.9}] [expr {max($yunit + $s*0.4, $yunit + $s*0.935)}]
+            rect m1 [expr {$xcas - 0.335}] [expr {min($ycas + $s*0.3, $ycas + $s*0.53)}] [expr {$xcas + 0.335}] [expr {max($ycas + $s*0.3, $ycas + $s*0.53)}]
+            rect m1 [expr {$xcas - 0.335}] [expr {min($ycas - $s*0.3, $ycas - $s*0.735)}] [expr {$xcas - 0.04}] [expr {max($ycas - $s*0.3, $ycas - $s*0.735)}]
             continue
         }
         lappend actives $k
         switch $role {
             load {
-                via 1 [expr {$xa + 1.145}] [expr {$ya - $s*0.7}]
-                via 1 [expr {$xu + 0.22}] $yu
-                lappend loads [expr {$xa + 1.145}]
-                lappend drains [expr {$xu + 0.22}]
+                via 1 [expr {$xunit + 1.145}] [expr {$yunit - $s*0.5}]
+                via 1 [expr {$xcas + 0.22}] $ycas
+                lappend loads [expr {$xunit + 1.145}]
+                lappend drains [expr {$xcas + 0.22}]
             }
             ref {
-                rect m1 [expr {$xu + 0.04}] [expr {min($yu - $s*0.3, $yu - $s*0.735)}] [expr {$xu + 0.335}] [expr {max($yu - $s*0.3, $yu - $s*0.735)}]
+                # diode, drain onto the gate line
+                rect m1 [expr {$xcas + 0.04}] [expr {min($ycas - $s*0.3, $ycas - $s*0.735)}] [expr {$xcas + 0.335}] [expr {max($ycas - $s*0.3, $ycas - $s*0.735)}]
             }
             boost {
-                via 1 [expr {$xu + 0.22}] $yu
-                rect m2 [expr {$xu + 0.22}] [expr {$yu - 0.13}] 20.3 [expr {$yu + 0.13}]
-                via 1 20.3 $yu
+                # bst along the row to its spine
+                via 1 [expr {$xcas + 0.22}] $ycas
+                rect m2 [expr {$xcas + 0.22}] [expr {$ycas - 0.13}] 19.75 [expr {$ycas + 0.13}]
+                via 1 19.75 $ycas
             }
         }
     }
 
-    # gate lines, both tied to the ib_csa spine
+    # gate lines to the ib_csa spine
     set first [expr {$x0 + [lindex $actives 0] * $pitch}]
     set last [expr {$x0 + [lindex $actives end] * $pitch}]
-    set ygate [expr {$ya + $s*0.82}]
+    set ygate [expr {$yunit + $s*0.82}]
     rect m1 [expr {$first - 0.98}] [expr {$ygate - 0.115}] [expr {$last + 0.98}] [expr {$ygate + 0.115}]
     via 1 $first $ygate
-    rect m2 1.9 [expr {$ygate - 0.13}] $first [expr {$ygate + 0.13}]
-    via 1 1.9 $ygate
-    set ygate [expr {$yu - $s*0.635}]
+    rect m2 1.35 [expr {$ygate - 0.13}] $first [expr {$ygate + 0.13}]
+    via 1 1.35 $ygate
+    set ygate [expr {$ycas - $s*0.635}]
     rect m1 [expr {$first + 1.22}] [expr {$ygate - 0.1}] [expr {$last + 1.51}] [expr {$ygate + 0.1}]
     via 1 [expr {$first + 1.365}] $ygate
-    rect m2 1.9 [expr {$ygate - 0.13}] [expr {$first + 1.365}] [expr {$ygate + 0.13}]
-    via 1 1.9 $ygate
+    rect m2 1.35 [expr {$ygate - 0.13}] [expr {$first + 1.365}] [expr {$ygate + 0.13}]
+    via 1 1.35 $ygate
 
-    # vdda over the A row, load_mid between the rows, out over the U row
-    rect m2 [expr {$x0 - 1.145}] [expr {$ya - 0.13}] 20.95 [expr {$ya + 0.13}]
-    via 1 20.95 $ya
-    set ymid [expr {$ya - $s*0.7}]
-    rect m2 1.35 [expr {$ymid - 0.13}] [lindex $loads end] [expr {$ymid + 0.13}]
-    via 1 1.35 $ymid
-    rect m2 0.8 [expr {$yu - 0.13}] [lindex $drains end] [expr {$yu + 0.13}]
-    via 1 0.8 $yu
+    # vdda over the unit row, load_mid beside it, out over the cascode row
+    rect m2 [expr {$x0 - 1.145}] [expr {$yunit - 0.13}] 20.4 [expr {$yunit + 0.13}]
+    via 1 20.4 $yunit
+    set ymid [expr {$yunit - $s*0.5}]
+    rect m2 0.8 [expr {$ymid - 0.13}] [lindex $loads end] [expr {$ymid + 0.13}]
+    via 1 0.8 $ymid
+    rect m2 [expr {min([lindex $drains 0], $outx)}] [expr {$ycas - 0.07}] [expr {max([lindex $drains end], $outx)}] [expr {$ycas + 0.07}]
+    via 2 $outx $ycas
 }
 
-# spines: out, load_mid, ib_csa on the left, bst and vdda on the right
-rect m1 0.65 2.82 0.95 12.98
-rect m1 1.2 7.84 1.5 13.58
-rect m1 1.75 6.6 2.05 15.1
-rect m1 20.15 1.87 20.45 12.98
+# load_mid and ib_csa spines on the left, bst on the right, out down the middle on metal3
+rect m1 0.65 7.91 0.95 13.78
+rect m1 1.2 6.6 1.5 15.1
+rect m1 19.6 1.87 19.9 12.98
+rect m3 [expr {$outx - 0.15}] 2.8 [expr {$outx + 0.15}] 12.99
 
 # bias diode and tail, ib_fb line on top
 set yft 5.6
@@ -153,12 +163,12 @@ rect m1 6.63 5.7 6.86 6.1
 rect m1 6.45 5.85 6.86 6.1
 via 1 2.455 $yft
 via 1 7.315 $yft
-rect m2 2.455 [expr {$yft - 0.13}] 20.95 [expr {$yft + 0.13}]
-via 1 20.95 $yft
+rect m2 2.455 [expr {$yft - 0.13}] 20.4 [expr {$yft + 0.13}]
+via 1 20.4 $yft
 rect m1 11.49 4.6 11.72 5.5
 via 1 11.605 4.75
 
-# discharge pair, common orientation
+# discharge pair, common orientation, tail above it
 set yd 3.9
 device discharge_a $pfet_lvt 0 6.585 $yd w 0.42 l 6 topc 0 botc 1
 device discharge_b $pfet_lvt 0 13.445 $yd w 0.42 l 6 topc 0 botc 1
@@ -170,8 +180,8 @@ rect m2 3.44 4.62 11.605 4.88
 via 1 9.73 $yd
 via 1 16.59 $yd
 rect m2 16.46 3.71 17.04 4.09
-rect m2 16.59 3.77 22.05 4.03
-via 1 22.05 $yd
+rect m2 16.59 3.77 21.5 4.03
+via 1 21.5 $yd
 
 # input, cascode and booster devices
 set yn 1.35
@@ -189,9 +199,11 @@ rect m1 10.25 1.2 10.45 1.99
 rect m2 9.67 1.35 9.93 3.9
 via 1 9.8 $yn
 
-# out from the cascode drain to its spine
-rect m1 3.44 2.555 7.44 3.05
-rect m1 0.65 2.82 3.6 3.05
+# out from the cascode drain to the metal3 strap
+rect m1 7.0 2.555 7.44 3.05
+rect m1 7.0 2.82 [expr {$outx + 0.15}] 3.05
+via 1 $outx 2.935
+via 2 $outx 2.935
 
 # gate contacts too small alone
 rect m1 0.8 1.205 1.28 1.495
@@ -200,56 +212,54 @@ rect m1 7.6 2.305 8.2 2.595
 
 # bst from the booster drain to its spine
 rect m1 17.5 1.63 18.64 2.1
-rect m1 17.5 1.87 20.45 2.1
+rect m1 17.5 1.87 19.9 2.1
 
 # sources to the ring
 rect m1 2.0 0.3 9.0 1.17
 rect m1 11.0 0.3 18.0 1.07
 
 # booster capacitor over the booster, bottom plate on vssa
-set cap sky130_fd_pr__cap_mim_m3_1
-set capm [magic::gencell_makecell sky130::$cap {*}[dict merge [sky130::${cap}_defaults] {w 2.1 l 2.1}]]
+set capb [magic::gencell_makecell sky130::$cap {*}[dict merge [sky130::${cap}_defaults] {w 2.1 l 2.1}]]
 box values 0 0 0 0
-getcell $capm child 0 0 parent 16.5um 1.5um
+getcell $capb child 0 0 parent 16.5um 1.5um
 identify booster_cap
 select clear
 rect m4 16.0 2.3 16.6 3.45
-rect m4 16.0 3.05 20.5 3.45
-rect m3 20.0 2.95 20.6 3.55
-via 3 20.3 3.25
-via 2 20.3 3.25
-via 1 20.3 3.25
-rect m1 20.15 3.0 20.45 3.5
+rect m4 16.0 3.05 19.95 3.45
+rect m3 19.45 2.95 20.05 3.55
+via 3 19.75 3.25
+via 2 19.75 3.25
+via 1 19.75 3.25
 via 2 17.3 0.45
 via 1 17.3 0.3
 
 # feedback capacitor alone in its vssa guard, which keeps the 1.34 um of capm.11 and opens for fb
+# gencell_makecell skips the kit's check, which would round the 1.58 um plate up to 2 um (capm.1 allows 1 um)
 set capf [magic::gencell_makecell sky130::$cap {*}[dict merge [sky130::${cap}_defaults] {w 1.58 l 1.58}]]
 box values 0 0 0 0
-getcell $capf child 0 0 parent 12.5um 9.0um
+getcell $capf child 0 0 parent 13.0um 6.38um
 identify feedback_cap
 select clear
-rect m3 9.28 6.51 12.05 6.81
-rect m3 12.95 6.51 14.82 6.81
-rect m3 9.28 11.19 14.82 11.49
-rect m3 9.28 6.51 9.58 11.49
-rect m3 14.52 6.51 14.82 11.49
-rect m3 0.1 6.51 9.58 6.81
-via 2 0.25 6.66
-via 1 0.25 6.66
+rect m3 9.78 3.89 12.55 4.19
+rect m3 13.45 3.89 15.32 4.19
+rect m3 9.78 8.57 15.32 8.87
+rect m3 9.78 3.89 10.08 8.87
+rect m3 15.02 3.89 15.32 8.87
+rect m3 15.02 3.95 17.1 4.25
+via 2 16.9 4.1
 
-# fb down to the discharge gate, in down to the input gate
-rect m3 12.35 3.2 12.65 8.1
-via 2 12.5 3.355
-via 1 12.5 3.355
-rect m4 9.5 8.8 11.5 9.2
-rect m4 9.5 2.3 10.1 9.2
-rect m3 9.5 2.3 10.1 2.9
-via 3 9.8 2.6
-via 2 9.8 2.6
+# fb straight down to the discharge gate, in across the guard to the input gate
+rect m3 12.85 3.2 13.15 5.5
+via 2 13.0 3.355
+via 1 13.0 3.355
+rect m4 9.5 6.2 12.2 6.6
+rect m4 9.5 2.9 10.1 6.6
+rect m3 9.5 2.9 10.1 3.5
+via 3 9.8 3.2
+via 2 9.8 3.2
 
 # substrate ring on vssa
-set width 22.3
+set width 21.75
 set height 16.85
 tap psd psc 0 0 $width 0.5
 tap psd psc 0 [expr {$height - 0.5}] $width $height
@@ -257,20 +267,20 @@ tap psd psc 0 0 0.5 $height
 tap psd psc [expr {$width - 0.5}] 0 $width $height
 
 # n-well with its vdda taps
-rect nwell 2.1 3.2 21.34 15.9
-tap nsd nsc 2.5 15.3 21.16 15.72
-tap nsd nsc 20.74 3.6 21.16 15.72
+rect nwell 1.78 3.2 20.79 15.9
+tap nsd nsc 2.0 15.3 20.61 15.72
+tap nsd nsc 20.19 3.6 20.61 15.72
 
 # ports
 pin in metal2 9.67 2.0 9.93 2.2
-pin out metal1 0.65 5.0 0.95 5.2
+pin out metal3 8.45 5.0 8.75 5.2
 pin fb metal1 14.0 3.255 14.3 3.455
-pin bst metal1 20.15 8.0 20.45 8.2
+pin bst metal1 19.6 8.0 19.9 8.2
 pin cg metal1 3.05 2.35 3.25 2.55
 pin vbl metal1 5.0 3.255 5.3 3.455
-pin ib_csa metal1 1.75 10.0 2.05 10.2
+pin ib_csa metal1 1.2 10.0 1.5 10.2
 pin ib_fb metal1 4.0 6.045 4.3 6.245
-pin vdda metal1 20.85 10.0 21.05 10.2
+pin vdda metal1 20.3 10.0 20.5 10.2
 pin vssa metal1 0.2 8.0 0.3 8.2
 
 file mkdir build/layout

@@ -119,13 +119,16 @@ clocked inverter's decision time) are recorded in doc/design_notes.md, under Com
 resistor.
 
 The CSA and the comparator each have a configuration of kind analog (`signoff/bodix_csa.toml` and
-`signoff/bodix_comparator.toml`) with one row on the drawn block. Neither block is drawn yet, so both rows stand
-pending and `signoff run` ends in `SIGNOFF OPEN` for both.
+`signoff/bodix_comparator.toml`) with one row on the drawn block. The CSA is drawn by `layout/bodix_csa.tcl`
+(376 um², DRC clean in the kit's KLayout and Magic decks, LVS matched), and its stability bench runs on the extracted
+CSA with the leak loop, buffer and comparators as schematics. Its phase margin is 83.85 deg at worst (ss_cold). The
+layout, its extracted figures and its effect on the channel are described in doc/design_notes.md, under CSA layout.
+The comparator is not drawn yet, so its row stands pending.
 
 ## Use
 
-The tools that the project needs are ngspice, xschem, the SKY130 kit under `PDK_ROOT`, GNU make, and `signoff`, the
-sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; `SIGNOFF OPEN`
+The tools that the project needs are ngspice, xschem, Magic, the SKY130 kit under `PDK_ROOT`, GNU make, and
+`signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; `SIGNOFF OPEN`
 means that every miss is on the pending list.
 
 Build the netlists and run the channel bench at the typical corner:
@@ -138,12 +141,14 @@ the limits files, and the pending list). It fails unless each configuration exit
 
     make check
 
-`make netlists` alone writes the leaf cells' netlists from xschem into `build/`. One bench at one corner runs with
-`signoff sim signoff/bodix.toml BENCH --corner tt`. Two targets are run by hand and kept out of CI:
+`make netlists` alone writes the leaf cells' netlists from xschem into `build/`, and `make layout` runs each layout
+script in `layout/` through Magic into `build/layout/`. One bench at one corner runs with
+`signoff sim signoff/bodix.toml BENCH --corner tt`. Three targets are run by hand and kept out of CI:
 
 | Target | Runs | Results |
 |---|---|---|
 | `make -j2 crossings` | channel, sensitivity, stability and startup at the four crossings of `crossings/bodix_crossings.toml` | doc/crossings.md |
+| `make pictures` | layout/picture.py on every drawn cell | doc/bodix_csa_layout.png |
 | `make power-split` | the power bench's stimulus with each block's supply current summed from its devices (`probes/bodix_probes.toml`, with `--schematic`) | Results below |
 
 ## Testbenches
@@ -194,10 +199,11 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | Path | Contents |
 |---|---|
 | xschem/ | leaf-cell schematics and symbols |
+| layout/ | layout scripts of the drawn cells and the picture script |
 | spice/ | the channel subcircuit |
 | benches/ | testbenches, shared stimulus and bias values |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | probes/ | the configuration of by-hand runs that keep the schematic's device names |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that is applied to a copy |
-| doc/ | design review, design notes and the crossing results |
+| doc/ | design review, design notes, the crossing results and the layout pictures |

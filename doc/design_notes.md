@@ -31,6 +31,62 @@ clkd), which gives 38.5 uW (power bench, `signoff sim signoff/bodix.toml power -
 code at ff_hot, where 1600 e after an empty cycle now reads 000 because comparator 1 is late. ENC rises to 122.7 e
 at ff_hot, and every other front-end row holds at the three corners.
 
+### CSA layout
+
+The drawn CSA is 21.99 by 17.11 um (376 um², `bodix_csa.area_um2`), against the 20 by 15 um aimed at in the area
+budget. `layout/bodix_csa.tcl` places every device with the kit's Magic generators and joins them by drawn
+coordinates. The 1/2 um mirror units sit in three stacks over their 0.6/0.15 um self-cascodes, with a dummy at each
+end of every row and the reference and booster units in the middle of the top stack. The discharge pair lies in one
+row with common orientation, the bias diode and the tail lie above it, and the input, cascode and booster
+transistors lie on the substrate side at the bottom. C_F sits over the discharge pair inside a metal3 guard on vssa,
+and C_BST over the booster. A p+ ring on vssa closes the cell, and an n+ row and column tie the well to vdda. The
+schematic no longer carries the estimated wire loads C_WIN and C_WOUT.
+
+The main loop's margin and crossover on the extracted CSA (`signoff run signoff/bodix_csa.toml`) and on the
+schematic (`signoff sim signoff/bodix_csa.toml stability --corner C --schematic`), both at 0 nA of leakage:
+
+| Corner | Schematic margin | Extracted margin | Schematic crossover | Extracted crossover |
+|---|---|---|---|---|
+| tt | 80.84 deg | 84.33 deg | 44.7 MHz | 35.0 MHz |
+| ss_cold | 81.16 deg | 83.85 deg | 56.2 MHz | 44.4 MHz |
+| ff_hot | 81.82 deg | 85.94 deg | 33.4 MHz | 26.2 MHz |
+
+Magic extracts 84.9 fF of wiring (`bodix_csa.wiring_fF`), of which 8.1 fF is on out, 4.6 fF on fb and 2.7 fF on in.
+out and fb are joined in the channel, so the output carries about 12.7 fF of wire, where the schematic had 2 fF. This
+lowers the crossover by about 22 % and raises the margin. Magic also extracts 0.47 fF between in and fb, and 0.33 fF
+of that appears on a lone C_F cell, so the feedback capacitance reads about 8 % high.
+
+With the extracted CSA in the channel (a configuration outside the project that only adds the CSA's layout key),
+the channel bench reads 3 of 4 codes at tt, ss_cold and ff_hot, because 1600 e after a 7000 e cycle reads 000. On
+the schematic, 0.33 fF between in and fb alone loses the same code at tt, while 8.1 fF on out with 4.6 fF on fb alone
+keeps all four (sensitivity 21.2 and 19.7 mV/ke against 22.2 mV/ke).
+
+**Devices off their rows.** The first run had 182 Magic errors, most of them diffusion, poly and local-interconnect
+spacing between the unit and cascode rows. The generator centres each cell on its poly, so a transistor with a
+single gate contact sits 0.18 um off the cell origin, away from the contact. The script moves such a cell back by
+0.18 um.
+
+**MiM spacing to unrelated metal3.** A metal3 guard 0.3 um from C_F broke capm.11 in Magic (1.34 um from the capm to
+any metal3 of another net) and capm.2b_a in the KLayout deck (1.2 um from the bottom plate). The guard now keeps
+1.4 um from the capm, and it is open only where fb leaves.
+
+**Small metal.** The generator's gate contacts on the 0.15 and 0.3 um gates are 0.07 um² of metal1, under the
+0.083 um² of met1.6, so the cascode's and the input transistor's contacts carry pads. A 0.05 um metal1 notch at the
+bias diode's drain-to-gate tie, a 0.04 um metal2 notch between two via landings at the discharge drain and a via
+landing 0.125 um from the ib_csa spine were filled or moved. The top n+ row started 0.17 um inside the well edge,
+where diff/tap.10 needs 0.18 um, and was shortened.
+
+**Feedback capacitor below the generator's minimum.** The generator's check rounds a MiM plate up to 2 um, so C_F
+(1.58 by 1.58 um) is drawn by the kit's draw procedure without that check. The rules allow a 1 um plate (capm.1), and
+both decks pass.
+
+**Output wiring.** In the first cut, out ran to a spine at the cell's edge beside the load_mid spine and carried
+13.6 fF, with crossovers of 32.1, 40.9 and 24.1 MHz at tt, ss_cold and ff_hot. out now runs on a metal3 strap
+through the middle of the mirror, and the load_mid tracks sit 0.54 um from the out tracks.
+
+**LVS.** The netlists matched at the first run. xschem writes m=9 beside mult=9 for M_LD1 and M_LD2, and the LVS
+multiplies by m, so the nine drawn units of each match the schematic as it stands.
+
 ## Leakage loop
 
 **Amplifier offset from width ratios.** Ratioing a narrow device against a wide one left out 34 to 63 mV above vbl.
