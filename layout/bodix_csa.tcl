@@ -23,7 +23,7 @@ proc device {name type orient x y args} {
     if {![dict exists $cells $key]} {
         dict set cells $key [magic::gencell_makecell sky130::$type {*}$params]
     }
-    # the generator centres the cell on its poly, so one gate contact moves the channel off the origin
+    # shift cells with one gate contact by 0.18 um, because the generator centres each cell on its poly
     set top [dict get $params topc]
     set bottom [dict get $params botc]
     if {$top && !$bottom} {set y [expr {$y + 0.18}]}
@@ -66,7 +66,7 @@ set cap sky130_fd_pr__cap_mim_m3_1
 set pitch 2.86
 set outx 8.6
 
-# pmos mirror: three stacks of 1/2 units over their 0.6/0.15 self-cascodes
+# mirror units over their self-cascodes
 # stack, unit row y, cascode row y, 1 with the cascodes below, first unit x, roles
 set stacks {
     top    14.15 12.85  1 4.68 {dummy load ref boost dummy}
@@ -91,11 +91,11 @@ foreach {stack yunit ycas s x0 roles} $stacks {
         device ${stack}_unit$k $pfet 0 $xunit $yunit w 1 l 2 {*}$unitgate
         device ${stack}_cascode$k $pfet 0 $xcas $ycas w 0.6 l 0.15 {*}$casgate
 
-        # unit drain straight to the cascode source
+        # unit drain to cascode source
         rect m1 [expr {$xunit + 1.03}] [expr {min($yunit - $s*0.5, $ycas + $s*0.3)}] [expr {$xunit + 1.26}] [expr {max($yunit - $s*0.5, $ycas + $s*0.3)}]
         via 1 [expr {$xunit - 1.145}] $yunit
 
-        # dummies: every terminal on vdda
+        # dummies tied to vdda
         if {$role eq "dummy"} {
             via 1 [expr {$xunit + 1.145}] $yunit
             rect m1 [expr {$xunit - 1.26}] [expr {min($yunit + $s*0.4, $yunit + $s*0.935)}] [expr {$xunit - 0.9}] [expr {max($yunit + $s*0.4, $yunit + $s*0.935)}]
@@ -138,7 +138,7 @@ foreach {stack yunit ycas s x0 roles} $stacks {
     rect m2 1.35 [expr {$ygate - 0.13}] [expr {$first + 1.365}] [expr {$ygate + 0.13}]
     via 1 1.35 $ygate
 
-    # vdda over the unit row, load_mid beside it, out over the cascode row
+    # vdda, load_mid and out tracks
     rect m2 [expr {$x0 - 1.145}] [expr {$yunit - 0.13}] 20.4 [expr {$yunit + 0.13}]
     via 1 20.4 $yunit
     set ymid [expr {$yunit - $s*0.5}]
@@ -148,7 +148,7 @@ foreach {stack yunit ycas s x0 roles} $stacks {
     via 2 $outx $ycas
 }
 
-# load_mid and ib_csa spines on the left, bst on the right, out down the middle on metal3
+# spines and the out strap
 rect m1 0.65 7.91 0.95 13.78
 rect m1 1.2 6.6 1.5 15.1
 rect m1 19.6 1.87 19.9 12.98
@@ -189,28 +189,28 @@ device input $nfet 90 5.44 $yn w 8 l 0.3
 device cascode $nfet_lvt 90 5.44 2.45 w 4 l 0.15
 device booster $nfet_lvt 90 14.64 $yn w 8 l 0.5
 
-# drain_in from the input drain to the cascode source and the booster gate
+# drain_in to cascode and booster
 rect m1 3.44 1.53 7.44 2.345
 rect m1 8.9 1.53 9.44 1.99
 rect m1 8.9 1.76 10.45 1.99
 rect m1 10.25 1.2 10.45 1.99
 
-# in from the discharge pair down to the input gate
+# in down to the input gate
 rect m2 9.67 1.35 9.93 3.9
 via 1 9.8 $yn
 
-# out from the cascode drain to the metal3 strap
+# cascode drain to the out strap
 rect m1 7.0 2.555 7.44 3.05
 rect m1 7.0 2.82 [expr {$outx + 0.15}] 3.05
 via 1 $outx 2.935
 via 2 $outx 2.935
 
-# gate contacts too small alone
+# pads on gate contacts below the met1.6 area
 rect m1 0.8 1.205 1.28 1.495
 rect m1 2.7 2.305 3.28 2.595
 rect m1 7.6 2.305 8.2 2.595
 
-# bst from the booster drain to its spine
+# booster drain to the bst spine
 rect m1 17.5 1.63 18.64 2.1
 rect m1 17.5 1.87 19.9 2.1
 
@@ -233,7 +233,7 @@ via 1 19.75 3.25
 via 2 17.3 0.45
 via 1 17.3 0.3
 
-# feedback capacitor alone in its vssa guard, which keeps the 1.34 um of capm.11 and opens for fb
+# feedback capacitor alone in a vssa guard 1.4 um from the capm (capm.11), open where fb leaves
 # gencell_makecell skips the kit's check, which would round the 1.58 um plate up to 2 um (capm.1 allows 1 um)
 set capf [magic::gencell_makecell sky130::$cap {*}[dict merge [sky130::${cap}_defaults] {w 1.58 l 1.58}]]
 box values 0 0 0 0
@@ -248,7 +248,7 @@ rect m3 15.02 3.89 15.32 8.87
 rect m3 15.02 3.95 17.1 4.25
 via 2 16.9 4.1
 
-# fb straight down to the discharge gate, in across the guard to the input gate
+# fb and in routes
 rect m3 12.85 3.2 13.15 5.5
 via 2 13.0 3.355
 via 1 13.0 3.355

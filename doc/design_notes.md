@@ -40,7 +40,9 @@ end of every row and the reference and booster units in the middle of the top st
 row with common orientation, the bias diode and the tail lie above it, and the input, cascode and booster
 transistors lie on the substrate side at the bottom. C_F sits over the discharge pair inside a metal3 guard on vssa,
 and C_BST over the booster. A p+ ring on vssa closes the cell, and an n+ row and column tie the well to vdda. The
-schematic no longer carries the estimated wire loads C_WIN and C_WOUT.
+schematic no longer carries the estimated wire loads C_WIN and C_WOUT. Without them the schematic channel
+(`signoff run signoff/bodix.toml --only spec`) reads 2 codes at ss_cold, where 3600 e after an empty cycle reads 111,
+and the dispersion is 136.0 e. Every other row keeps its status.
 
 The main loop's margin and crossover on the extracted CSA (`signoff run signoff/bodix_csa.toml`) and on the
 schematic (`signoff sim signoff/bodix_csa.toml stability --corner C --schematic`), both at 0 nA of leakage:
@@ -57,9 +59,10 @@ lowers the crossover by about 22 % and raises the margin. Magic also extracts 0.
 of that appears on a lone C_F cell, so the feedback capacitance reads about 8 % high.
 
 With the extracted CSA in the channel (a configuration outside the project that only adds the CSA's layout key),
-the channel bench reads 3 of 4 codes at tt, ss_cold and ff_hot, because 1600 e after a 7000 e cycle reads 000. On
-the schematic, 0.33 fF between in and fb alone loses the same code at tt, while 8.1 fF on out with 4.6 fF on fb alone
-keeps all four (sensitivity 21.2 and 19.7 mV/ke against 22.2 mV/ke).
+the channel bench reads 3 of 4 codes at every corner, and the sensitivity at tt falls from 22.2 to 18.6 mV/ke. At tt
+and ss_cold 1600 e after a 7000 e cycle reads 000, and at ff_hot 1600 e after an empty cycle reads 000, as on the
+schematic. On the schematic at tt, 0.33 fF between in and fb alone loses the code at 1600 e after a 7000 e cycle
+(21.2 mV/ke), while 8.1 fF on out with 4.6 fF on fb alone keeps all four (19.7 mV/ke).
 
 **Devices off their rows.** The first run had 182 Magic errors, most of them diffusion, poly and local-interconnect
 spacing between the unit and cascode rows. The generator centres each cell on its poly, so a transistor with a
