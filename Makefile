@@ -9,8 +9,9 @@ CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/cros
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 SHELL := /bin/bash
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout sim check signoff pending crossings power-split clean FORCE
+.PHONY: all netlists layout pictures sim check signoff pending crossings power-split clean FORCE
 
 all: netlists
 
@@ -31,6 +32,10 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
 	@test -s $@ || { echo "no layout written for $*"; exit 1; }
+
+# a picture of each layout for the documents, by hand
+pictures: $(LAYOUTS)
+	@for gds in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py $$gds || exit 1; done
 
 sim: netlists
 	signoff sim $(CONFIG) channel --corner tt

@@ -119,16 +119,18 @@ clocked inverter's decision time) are recorded in doc/design_notes.md, under Com
 resistor.
 
 The CSA and the comparator each have a configuration of kind analog (`signoff/bodix_csa.toml` and
-`signoff/bodix_comparator.toml`) with one row on the drawn block. The comparator is drawn by
-`layout/bodix_comparator.tcl` (408.8 um²) and passes DRC in the KLayout and Magic decks and LVS, but its extracted
-netlist makes 2 of the 4 decisions at every corner, so its row stands pending (design notes, Comparator layout). The
-CSA is not drawn yet. `signoff run` ends in `SIGNOFF OPEN` for both.
+`signoff/bodix_comparator.toml`) with one row on the drawn block. Both blocks are drawn, the CSA by
+`layout/bodix_csa.tcl` and the comparator by `layout/bodix_comparator.tcl`, and both pass DRC in the kit's KLayout
+and Magic decks and LVS. The extracted CSA has a phase margin of 83.85 deg at worst (ss_cold), while the extracted
+comparator makes 2 of its 4 decisions at every corner, so its row stands pending. The layouts, their extracted
+figures and their effect on the channel are described in doc/design_notes.md, under CSA layout and Comparator
+layout.
 
 ## Use
 
 The tools that the project needs are ngspice, xschem, Magic, the SKY130 kit under `PDK_ROOT`, GNU make, and
-`signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff` means signed off;
-`SIGNOFF OPEN` means that every miss is on the pending list.
+`signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; `SIGNOFF OPEN`
+means that every miss is on the pending list.
 
 Build the netlists and run the channel bench at the typical corner:
 
@@ -140,13 +142,14 @@ the limits files, and the pending list). It fails unless each configuration exit
 
     make check
 
-`make netlists` alone writes the leaf cells' netlists from xschem into `build/`, and `make layout` runs each
-`layout/bodix_*.tcl` in Magic, which writes `build/layout/CELL.gds`. `make check` builds both first. One bench at one
-corner runs with `signoff sim signoff/bodix.toml BENCH --corner tt`. Two targets are run by hand and kept out of CI:
+`make netlists` alone writes the leaf cells' netlists from xschem into `build/`, and `make layout` runs each layout
+script in `layout/` through Magic into `build/layout/`. One bench at one corner runs with
+`signoff sim signoff/bodix.toml BENCH --corner tt`. Three targets are run by hand and kept out of CI:
 
 | Target | Runs | Results |
 |---|---|---|
 | `make -j2 crossings` | channel, sensitivity, stability and startup at the four crossings of `crossings/bodix_crossings.toml` | doc/crossings.md |
+| `make pictures` | layout/picture.py on every drawn cell | doc/bodix_csa_layout.png |
 | `make power-split` | the power bench's stimulus with each block's supply current summed from its devices (`probes/bodix_probes.toml`, with `--schematic`) | Results below |
 
 ## Testbenches
@@ -199,11 +202,11 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | Path | Contents |
 |---|---|
 | xschem/ | leaf-cell schematics and symbols |
-| layout/ | Magic scripts that draw the leaf cells |
+| layout/ | layout scripts of the drawn cells and the picture script |
 | spice/ | the channel subcircuit |
 | benches/ | testbenches, shared stimulus and bias values |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | probes/ | the configuration of by-hand runs that keep the schematic's device names |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that is applied to a copy |
-| doc/ | design review, design notes and the crossing results |
+| doc/ | design review, design notes, the crossing results and the layout pictures |
