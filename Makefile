@@ -7,10 +7,13 @@ CROSSINGS := ff_low_hot ss_low_hot ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES := channel sensitivity stability startup
 CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(crossing).log))
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+TYPICAL_LIB := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LOGIC_DIR := $(or $(SIGNOFF_DIR),build/logic)
 
 SHELL := /bin/bash
 
-.PHONY: all netlists sim check signoff pending crossings power-split clean FORCE
+.PHONY: all netlists sim check signoff pending crossings power-split logic flow test-flow code-netlist clean FORCE
 
 all: netlists
 
@@ -67,6 +70,30 @@ build/crossings/%.log: FORCE | netlists
 # supply power of each block from its devices' currents, by hand and kept out of CI
 power-split: netlists
 	signoff sim probes/bodix_probes.toml power_split --corner tt --schematic
+
+# code logic in Icarus, inside a sign-off run in its own run folder
+logic: rtl/bodix_code.sv tb/bodix_code_tb.sv
+	@mkdir -p $(LOGIC_DIR)
+	@iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/bodix_code_tb.vvp $^
+	@vvp -n $(LOGIC_DIR)/bodix_code_tb.vvp
+
+flow:
+	flow/run_flow.sh
+
+test-flow:
+	python3 flow/test_flow_figures.py
+
+# gate-level code logic on the typical kit cells, not yet part of the channel netlist
+code-netlist: build/bodix_code.spice
+
+build/bodix_code.spice: rtl/bodix_code.sv flow/spice_netlist.py
+	@mkdir -p build
+	yosys -q -l build/bodix_code.yosys.log -p "read_slang rtl/bodix_code.sv; \
+		read_liberty -lib $(TYPICAL_LIB); synth -top bodix_code -flatten; \
+		dfflibmap -liberty $(TYPICAL_LIB); abc -liberty $(TYPICAL_LIB); \
+		hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+		opt_clean -purge; stat -liberty $(TYPICAL_LIB); write_json build/bodix_code.json"
+	python3 flow/spice_netlist.py build/bodix_code.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice bodix_code $@
 
 FORCE:
 
