@@ -32,6 +32,7 @@ capacitor, so the signal and the threshold meet at one gate and the transistor's
 | bodix_buffer | xschem/bodix_buffer.sch | Low-Vt NMOS follower in its own p-well at 2 uA, driving the three C1 plates |
 | bodix_comparator | xschem/bodix_comparator.sch | C1 and C2 (30 fF each) with a 250 kohm poly resistor that delays the threshold step, an auto-zeroed single-transistor first stage whose NMOS diode gives a finite gain, an auto-zeroed PMOS second stage, a clocked first inverter and an output inverter |
 | bodix_channel | spice/bodix_channel.spice | The leaf cells, the kit clock drivers for phi and phib, three sky130_fd_sc_hd__dfrtp_1, and estimated wire loads |
+| bodix_code | rtl/bodix_code.sv | SystemVerilog code logic: the three comparator outputs registered, decoded to a 2-bit code with a valid and a bubble flag |
 
 The four leaf schematics are the sources. They are drawn in xschem as circuit diagrams, with the reason for each size
 beside its device, and `make netlists` writes their netlists into `build/`.
@@ -56,6 +57,35 @@ Each corner's threshold steps are set from the sensitivity that the same bench m
 V_step = Q_thr · S_buf · C1/C2, with C1 = C2. The threshold lines are shared by the matrix, so the dispersion bench
 measures the nominal sensitivity with the kit's mismatch switched off in the same run, and every sample gets the same
 steps.
+
+### Code logic
+
+bodix_code stores hit[2:0] in three flip-flops on the rising clk edge and decodes code, valid and bubble from the
+stored bits only. A comparator that is still switching at the edge therefore changes one stored bit, and a charge near
+3000 e can only give 001 or 011, never 00 or 11 on the code. Every register has an asynchronous active-low reset. Its
+gate-level netlist does not replace the channel's three flip-flops yet.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 40 MHz clock, stores on the rising edge |
+| rst_n | input | asynchronous reset, active low |
+| hit[2:0] | input | comparator outputs, hit[0] for 1200 e and hit[2] for 6000 e |
+| code[1:0] | output | number of comparators that fired at the last edge |
+| valid | output | 0 in reset, 1 from the first rising edge after reset is released |
+| bubble | output | 1 when a comparator fired above one that did not |
+
+| Stored hit[2:0] | code | bubble |
+|---|---|---|
+| 000 | 0 | 0 |
+| 001 | 1 | 0 |
+| 011 | 2 | 0 |
+| 111 | 3 | 0 |
+| 010, 100 | 1 | 1 |
+| 101, 110 | 2 | 1 |
+
+A bubble pattern keeps the number of comparators that fired as its code, so a single comparator out of order moves the
+code by at most one step. The valid register samples a constant 1, so the first code after reset comes with valid
+asserted.
 
 ## Results
 
@@ -145,6 +175,10 @@ the limits files, and the pending list). It fails unless each configuration exit
 |---|---|---|
 | `make -j2 crossings` | channel, sensitivity, stability and startup at the four crossings of `crossings/bodix_crossings.toml` | doc/crossings.md |
 | `make power-split` | the power bench's stimulus with each block's supply current summed from its devices (`probes/bodix_probes.toml`, with `--schematic`) | Results below |
+| `make code-netlist` | Yosys synthesis of bodix_code on the kit's typical sky130_fd_sc_hd Liberty, written as `build/bodix_code.spice` | a subcircuit with ports clk rst_n hit[2] hit[1] hit[0] code[1] code[0] valid bubble vddd vssd |
+
+`make logic` compiles and runs the code logic's testbench in Icarus, `make flow` runs the OpenROAD flow of
+bodix_code, and `make test-flow` tests the script that reads the flow's reports.
 
 ## Testbenches
 
@@ -165,6 +199,25 @@ through 200 ohm, and each bias line is an ideal current source with 1 pF.
 | thresholds | point1_empty_e to point3_full_e, the 50 % points of the three comparators after an empty and after a 7000 e cycle (bisection from 0.5 to 1.5 times the threshold in 7 steps), and error_pct, the worst distance from the thresholds | all |
 | pileup | second_hit_detected | all |
 | recovery | second_hit_change_pct and undershoot_mv: a 1200 e hit 0.5 to 3 us after a 10000 e hit | all |
+
+Two benches are commands with no process corner. The logic bench (`make logic`) runs tb/bodix_code_tb.sv in Icarus
+around a reference model of the code that is written in the testbench itself. It starts with reset asserted and the
+comparator outputs unknown, then applies every pattern after every pattern, 200 random patterns from a fixed seed, and
+two asynchronous resets between clock edges. Each cycle is checked 1 ns before the rising edge, where the outputs must
+still show the stored pattern although hit has moved at the falling edge, and 1 ns after it, and any unknown output is a failure. It
+prints failures and checks (one check a cycle), and a compile error or a missing file stops it with no figures.
+
+The flow bench (`flow/run_flow.sh`) runs the flow of `$FLOW_HOME` on sky130hd through routing and the final report, in
+build/flow, with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty as the corners slow and fast. The clock is 25 ns,
+inputs and outputs have 5 ns of external delay, and a 5 % derate applies to early and late paths. The die is
+50 × 50 um because the power grid's straps need about 40 um of core. `flow/flow_figures.py` reads the final report and
+the router's log and prints setup_slack_ns and hold_slack_ns, the worst over both corners, and route_violations. It
+exits non-zero when a report is missing or a line cannot be read.
+
+| Bench | Figures | Corners |
+|---|---|---|
+| logic | failures, checks | none (RTL) |
+| flow | setup_slack_ns, hold_slack_ns, route_violations | slow and fast of the flow |
 
 ### Run times
 
@@ -188,6 +241,8 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | dispersion bench, 30 samples at ss_cold on 8 cores | 3 min 53 s |
 | `make -j2 crossings` (16 runs, two at once) | 1 min 49 s |
 | `bash .ci/run` in a fresh clone (three configurations, both planted faults) | 12 min |
+| logic bench | 0.6 s |
+| flow bench, synthesis to final report | 57 s |
 
 ## Layout of the repository
 
@@ -200,4 +255,7 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | probes/ | the configuration of by-hand runs that keep the schematic's device names |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that is applied to a copy |
+| rtl/ | the code logic in SystemVerilog |
+| tb/ | the code logic's Icarus testbench |
+| flow/ | the OpenROAD flow's design configuration and constraints, its run script, the report reader and its tests, and the SPICE writer of the code netlist |
 | doc/ | design review, design notes and the crossing results |
