@@ -13,7 +13,7 @@ export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export HOLD_SLACK_MARGIN = 0.1
 
-# four registers and a few gates, so the die is set by the power grid's pitch
+# a 30 um core leaves the power grid no room for its met5 straps
 export DIE_AREA  = 0 0 50 50
 export CORE_AREA = 5 5 45 45
 export PLACE_DENSITY = 0.5

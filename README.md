@@ -203,16 +203,17 @@ through 200 ohm, and each bias line is an ideal current source with 1 pF.
 Two benches are commands with no process corner. The logic bench (`make logic`) runs tb/bodix_code_tb.sv in Icarus
 around a reference model of the code that is written in the testbench itself. It starts with reset asserted and the
 comparator outputs unknown, then applies every pattern after every pattern, 200 random patterns from a fixed seed, and
-two asynchronous resets between clock edges. Each cycle is checked 1 ns before the rising edge, where the outputs must
-still show the stored pattern although hit has moved at the falling edge, and 1 ns after it, and any unknown output is a failure. It
-prints failures and checks (one check a cycle), and a compile error or a missing file stops it with no figures.
+two asynchronous resets between clock edges. hit moves at the falling edge. Each cycle is checked 1 ns before the
+rising edge, where the outputs must still show the stored pattern, and 1 ns after it, and any unknown output is a
+failure. It prints failures and checks (one check a cycle), and a compile error or a missing file stops it with no
+figures.
 
 The flow bench (`flow/run_flow.sh`) runs the flow of `$FLOW_HOME` on sky130hd through routing and the final report, in
 build/flow, with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty as the corners slow and fast. The clock is 25 ns,
 inputs and outputs have 5 ns of external delay, and a 5 % derate applies to early and late paths. The die is
-50 × 50 um because the power grid's straps need about 40 um of core. `flow/flow_figures.py` reads the final report and
-the router's log and prints setup_slack_ns and hold_slack_ns, the worst over both corners, and route_violations. It
-exits non-zero when a report is missing or a line cannot be read.
+50 × 50 um with a 40 × 40 um core, because a 30 um core left the power grid no room for its met5 straps (PDN-0185).
+`flow/flow_figures.py` reads the final report and the router's log and prints setup_slack_ns and hold_slack_ns, the
+worst over both corners, and route_violations. It exits non-zero when a report is missing or a line cannot be read.
 
 | Bench | Figures | Corners |
 |---|---|---|
