@@ -51,7 +51,7 @@ pending:
 	@cat signoff/pending
 
 # a configuration passes only with exit 0 and a last line of SIGNOFF PASS or OPEN
-check: netlists layout
+check: netlists layout test-flow
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rm -f build/verdicts.txt
 	@for config in $(CONFIGS); do \

@@ -265,3 +265,18 @@ their state in this design.
      - serious
      - Open. Three sizing attempts are recorded in the design notes, the best within the power row being 139.4 e.
      - dispersion bench
+   * - 21
+     - The floorplan gives the front end 25 by 50 um. The drawn CSA takes 376 um² and one comparator 408.8 um², so
+       the CSA and three comparators alone take about 1600 um² against 1250 um² for the whole front end.
+     - serious
+     - Open. The comparator's MiM spacing to unrelated metal3 (1.34 um) and its five resistor segments set most of
+       its area, and the CSA's 1/2 um mirror units most of its width.
+     - area figures of `signoff run` on the two analog configurations
+   * - 22
+     - The estimated wire loads of the comparator (0.3 to 1 fF a node) were far below the extracted ones (5.5 fF on
+       d1, 7.0 fF on d2, 3.9 fF on p, 6.8 fF on g), and the extracted comparator makes 2 of its 4 decisions. The
+       extracted CSA adds 0.47 fF across C_F and costs the channel a code at tt.
+     - critical
+     - Open. The channel keeps the schematics of both cells, and the extracted core stands pending with three
+       attempts in the design notes.
+     - comparator bench on the extracted comparator; channel bench in scratch configurations

@@ -332,6 +332,36 @@ extracted wiring capacitance removed, the extracted devices give 4 decisions at 
 a quarter 3. The wiring of d1 alone costs both 1600 e cases, and that of d2 or of p alone the case after a 7000 e
 cycle. The decision needs a faster comparator or a far smaller layout, not a local change of routing.
 
+## Channel on the extracted core
+
+Each drawn cell lost its estimated wire loads from its schematic, so that LVS can match it. The channel's rows were
+then run with the extracted cells in place of the schematics (scratch configurations that add the cells' layout keys
+to the channel configuration, `signoff sim CONFIG channel --corner C`), and the locked typical-corner codes row
+failed. The channel configuration therefore still simulates both cells as schematics, now without wire loads, and
+the extracted core stands pending with these figures.
+
+| Extracted cells | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| comparator | 2 of 4 codes | not run | 1 of 4 |
+| CSA (from the CSA layout runs above) | 3 of 4 | 3 of 4 | 3 of 4 |
+| CSA and comparator, attempt 2 | 2 of 4 | 1 of 4 | 1 of 4 |
+| CSA and comparator, attempt 3 | 2 of 4 | 1 of 4 | 1 of 4 |
+
+Three attempts were made on the extracted core.
+
+1. g joined at the switch instead of running beside phi (comparator layout, above): 2 of 4 decisions at every
+   corner in the comparator bench.
+2. C_F drawn at 1.52 um so that, with the 0.47 fF that the extraction adds between in and fb, the feedback capacitor
+   comes back to its schematic value, and the keeper of the clocked inverter halved (0.42/4 um) so that x falls with
+   less overdrive: the sensitivity at tt rose only from 18.6 to 19.8 mV/ke, and 1600 and 3600 e read 000.
+3. C_F at 1.52 um with the first stage's source 1.5 times wider (0.63/0.5 um), to speed up d1 against its 5.5 fF of
+   wiring: 2, 1 and 1 codes, and 3600 e after an empty cycle read 001. A wider second-stage sink did not fit the
+   drawn row without shorting phi to the substrate net.
+
+The cause is the comparator's speed, as in the dispersion and threshold rows. Its stages already decide late on the
+schematic, and 4 to 7 fF of wiring on d1, d2, p and g move the 50 % points beyond the test charges. Neither change was
+kept.
+
 ## Testbenches
 
 **Mismatch switched back on.** `.csparam` is evaluated again at every reset, so a vector made from mc_mm_switch read
