@@ -156,6 +156,27 @@ comparator makes 2 of its 4 decisions at every corner, so its row stands pending
 figures and their effect on the channel are described in doc/design_notes.md, under CSA layout and Comparator
 layout.
 
+## Layout
+
+The CSA and the comparator are drawn by one Magic script each (`layout/bodix_csa.tcl`, `layout/bodix_comparator.tcl`)
+with the kit's device generators and hand-placed wiring, and `make layout` writes their GDS into build/layout. The
+comparator is drawn once and placed three times. The leak loop and the buffer are not drawn.
+
+| Cell | Size | Area | Matching drawn |
+|---|---|---|---|
+| bodix_csa | 21.99 × 17.11 um | 376.2 um² | unit PMOS mirrors with end dummies, discharge pair side by side in one orientation, C_F alone in its own guard |
+| bodix_comparator | 24.85 × 16.45 um | 408.8 um² | C1 and C2 as two units each in a cross-coupled array, switches beside their dummies, M19 beside its precharge diode, mirror rows with end dummies |
+
+The areas are the figures of `signoff run` on the two analog configurations. The floorplan gives the whole front end
+(CSA, leak loop, buffer and three comparators) 25 × 50 um, half of the pixel, and the CSA with three comparators
+alone already take about 1600 um² against those 1250 um².
+
+![CSA layout](doc/bodix_csa_layout.png)
+
+![Comparator layout](doc/bodix_comparator_layout.png)
+
+Both pictures are written from the GDS by `make pictures` (layout/picture.py).
+
 ## Use
 
 The tools that the project needs are ngspice, xschem, Magic, the SKY130 kit under `PDK_ROOT`, GNU make, and
