@@ -6,11 +6,12 @@ CROSSINGS_CONFIG := crossings/bodix_crossings.toml
 CROSSINGS := ff_low_hot ss_low_hot ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES := channel sensitivity stability startup
 CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(crossing).log))
+MODEL_PARAMETERS := build/signoff/bodix.sim.model/spec/model/tt/model.json
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 SHELL := /bin/bash
 
-.PHONY: all netlists sim check signoff pending crossings power-split clean FORCE
+.PHONY: all netlists sim check signoff pending crossings power-split model plots hit-rate test-model clean FORCE
 
 all: netlists
 
@@ -67,6 +68,22 @@ build/crossings/%.log: FORCE | netlists
 # supply power of each block from its devices' currents, by hand and kept out of CI
 power-split: netlists
 	signoff sim probes/bodix_probes.toml power_split --corner tt --schematic
+
+# model at tt: its parameters come from the model bench, which also runs the channel
+model: netlists
+	signoff sim $(CONFIG) model --corner tt
+
+$(MODEL_PARAMETERS):
+	$(MAKE) --no-print-directory model
+
+plots: $(MODEL_PARAMETERS)
+	python3 -m model.plots $(MODEL_PARAMETERS) doc
+
+hit-rate: $(MODEL_PARAMETERS)
+	python3 -m model.hitrate $(MODEL_PARAMETERS)
+
+test-model:
+	python3 -m model.test_model
 
 FORCE:
 

@@ -1,0 +1,314 @@
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+THRESHOLDS_E = (1200.0, 3000.0, 6000.0)
+REFERENCE_CHARGES_E = (0, 1200, 3000, 6000)
+EDGE = "38.75n"
+READ = "40.5n"
+
+SUPPLIES = """vsupa vdda 0 {vdd}
+vgnda vssa 0 0
+vsupd vddd 0 {vddd}
+vgndd vssd 0 0
+vreset rst_n 0 {vddd}
+"""
+
+CLOCK = """vclk clk_source 0 pulse({vddd} 0 1n 0.5n 0.5n 12n {tcycle})
+rclk clk_source clk 200
+xclkbuf clk vssd vssd vddd vddd clkd sky130_fd_sc_hd__clkbuf_1
+xphib clkd vssd vssd vddd vddd phib sky130_fd_sc_hd__clkinv_1
+xphi phib vssd vssd vddd vddd phi sky130_fd_sc_hd__clkinv_1
+cw_phi phi vssd 4f
+cw_phib phib vssd 4f
+cw_clkd clkd vssd 3f
+"""
+
+# input network of a comparator that is not simulated: C1, C2 and the threshold resistor
+# as drawn. The gate is held by 1 Gohm rather than a switch, because a lone switch without
+# the comparator's own dummies kicks buf by tens of millivolts when it opens.
+C1_LOAD = """.subckt c1_load in th vssa
+xc1 g in sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=1 m=1
+xc2 g thd sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=1 m=1
+xr_th thd th vssa sky130_fd_pr__res_xhigh_po W=0.35 L=35 mult=1 m=1
+rhold g vssa 1g
+.ends c1_load
+"""
+
+
+def bias_line(name, node, value, pushed):
+    source = f"ib{name} {'vdda ' + node if pushed else node + ' vssa'} {value}"
+    line = f"cb{name} {'vdda ' + node if pushed else node + ' vssa'} 1p"
+    return f"{source}\n{line}\n"
+
+
+def threshold_line(name, node, step):
+    return (f"v{name} {node}_source 0 pulse(0.9 {{0.9 - {step}}} 2n 0.5n 0.5n 12n {{tcycle}})\n"
+            f"r{name} {node}_source {node} 2k\n")
+
+
+def front_end(kit):
+    lines = [
+        "BODIX model: CSA, leak loop and buffer alone, gain at buf and noise",
+        kit,
+        f".include {ROOT}/benches/bias.spice",
+        ".param electron = 1.602e-19 qe = 0 tcycle = 25n",
+        SUPPLIES,
+        bias_line("csa", "ib_csa", "{ibias_csa}", False),
+        bias_line("fb", "ib_fb", "{ibias_fb}", False),
+        bias_line("leak", "ib_leak", "{ibias_leak}", True),
+        bias_line("sf", "ib_sf", "{ibias_sf}", True),
+        "* thresholds held, as for the sensitivity",
+        "".join(threshold_line(f"th{k}", f"th{k}", 0) for k in (1, 2, 3)),
+        "* sensor",
+        "csensor in vssa 50f",
+        "ihit in vssa pulse(0 {qe*electron/1n} {3n + tcycle} 0.1n 0.1n 0.9n 1)",
+        "inoise in vssa dc 0 ac 1",
+        "* front end with the channel's wire loads",
+        "xcsa in out out bst bst vbl ib_csa ib_fb vdda vssa bodix_csa",
+        "xleak out in vbl ib_leak vdda vssa bodix_leak",
+        "xbuf out buf ib_sf vdda vssa bodix_buffer",
+        "cw_out out vssa 3f",
+        "cw_buf buf vssa 8f",
+        C1_LOAD,
+        "".join(f"xload{k} buf th{k} vssa c1_load\n" for k in (1, 2, 3)),
+        ".control",
+        "set noaskquit",
+        "set wr_singlescale",
+        "save out buf",
+    ]
+    for charge in REFERENCE_CHARGES_E:
+        lines += [
+            f"alterparam qe = {charge}",
+            "reset",
+            "tran 20p 41n",
+            f"meas tran buf_at_edge find v(buf) at={EDGE}",
+            f"echo buf_edge_{charge} = $&buf_at_edge",
+            f"wrdata out_{charge}.txt v(out)",
+        ]
+    lines += [
+        "alterparam qe = 0",
+        "reset",
+        "noise v(buf) inoise dec 200 100 30g",
+        "setplot previous",
+        "wrdata noise_buf.txt onoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pwl(times, base, delta, scale):
+    points = [f"{t:.4e} {{{b:.6e}+{scale}*{d:.6e}}}" for t, b, d in zip(times, base, delta)]
+    rows = [" ".join(points[i:i + 4]) for i in range(0, len(points), 4)]
+    return "pwl(\n+ " + "\n+ ".join(rows) + ")"
+
+
+def comparators(kit, times, base, deltas, steps_v, control):
+    """three slices, each a buffer fed the recorded CSA output, one comparator and the
+    other two comparators' input networks as load"""
+    lines = [
+        "BODIX model: each comparator alone behind its own buffer, fed the recorded CSA output",
+        kit,
+    ]
+    lines += [
+        f".include {ROOT}/benches/bias.spice",
+        ".param tcycle = 25n scale1 = 0 scale2 = 0 scale3 = 0",
+        ".param vstep1 = 0 vstep2 = 0 vstep3 = 0",
+        SUPPLIES,
+        bias_line("cmp1", "ib_cmp1", "{ibias_cmp1}", False),
+        bias_line("cmp2", "ib_cmp2", "{ibias_cmp2}", True),
+        CLOCK,
+        C1_LOAD,
+    ]
+    for k in (1, 2, 3):
+        lines += [
+            f"* slice {k}",
+            bias_line(f"sf{k}", f"ib_sf{k}", "{ibias_sf}", True),
+            "".join(threshold_line(f"th{k}{j}", f"th{k}{j}", f"vstep{j}") for j in (1, 2, 3)),
+            f"vfront{k} out{k} 0 {pwl(times, base, deltas[k - 1], f'scale{k}')} ac 1",
+            f"cw_out{k} out{k} vssa 3f",
+            f"xbuf{k} out{k} buf{k} ib_sf{k} vdda vssa bodix_buffer",
+            f"cw_buf{k} buf{k} vssa 8f",
+            f"xcmp{k} buf{k} th{k}{k} phi phib hit{k} ib_cmp1 ib_cmp2 vdda vssa bodix_comparator",
+            "".join(f"xload{k}{j} buf{k} th{k}{j} vssa c1_load\n" for j in (1, 2, 3) if j != k),
+            f"cw_hit{k} hit{k} vssd 2f",
+            f"xreg{k} clkd hit{k} rst_n vssd vssd vddd vddd q{k} sky130_fd_sc_hd__dfrtp_1",
+        ]
+    lines += [".control", "set noaskquit", "set wr_singlescale", control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transient(scales):
+    lines = [f"alterparam scale{k} = {scale:.6g}" for k, scale in zip((1, 2, 3), scales)]
+    return lines + ["reset", "tran 20p 41n"]
+
+
+def comparator_search(steps_v, low_e, high_e, bisections, with_gain_and_noise):
+    """bisection of the three comparators at once, each slice with its own charge"""
+    lines = ["save q1 q2 q3 vddd xcmp1.g xcmp2.g xcmp3.g",
+             "* results kept across runs live in the constant plot"]
+    names = ("gate_zero", "gate_per_e", "low", "high", "middle", "scale", "point")
+    lines += [f"let {name}{k} = 0" for name in names for k in (1, 2, 3)]
+    lines += ["let bisection = 0"]
+    if with_gain_and_noise:
+        lines += ["* signal at each gate, no threshold step"]
+        lines += transient((0, 0, 0))
+        lines += [f"meas tran gate_empty{k} find v(xcmp{k}.g) at={EDGE}" for k in (1, 2, 3)]
+        lines += [f"let gate_zero{k} = gate_empty{k}" for k in (1, 2, 3)]
+        lines += transient((1, 1, 1))
+        for k in (1, 2, 3):
+            lines += [f"meas tran gate_full{k} find v(xcmp{k}.g) at={EDGE}",
+                      f"let gate_per_e{k} = (gate_full{k} - gate_zero{k})/{THRESHOLDS_E[k - 1]:g}",
+                      f"echo gate_per_e{k} = $&gate_per_e{k}"]
+    lines += [f"alterparam vstep{k} = {steps_v[k - 1]:.6e}" for k in (1, 2, 3)]
+    lines += [f"let low{k} = {low_e[k - 1]:.6g}" for k in (1, 2, 3)]
+    lines += [f"let high{k} = {high_e[k - 1]:.6g}" for k in (1, 2, 3)]
+
+    def scaled_run(ends):
+        run = []
+        for k in (1, 2, 3):
+            run.append(f"let scale{k} = {ends}{k}/{THRESHOLDS_E[k - 1]:g}")
+            run.append(f"alterparam scale{k} = $&scale{k}")
+        run += ["reset", "tran 20p 41n", f"meas tran level find v(vddd) at={READ}"]
+        run += [f"meas tran qlevel{k} find v(q{k}) at={READ}" for k in (1, 2, 3)]
+        return run
+
+    lines += ["* bracket ends must read no hit and a hit"] + scaled_run("low")
+    lines += [f"if qlevel{k} gt level/2\n  echo search failed: comparator {k} fires at $&low{k} e\nend"
+              for k in (1, 2, 3)]
+    lines += scaled_run("high")
+    lines += [f"if qlevel{k} lt level/2\n  echo search failed: comparator {k} does not fire at $&high{k} e\nend"
+              for k in (1, 2, 3)]
+    lines += ["let bisection = 0", f"while bisection lt {bisections}"]
+    lines += [f"let middle{k} = (low{k} + high{k})/2" for k in (1, 2, 3)]
+    lines += scaled_run("middle")
+    lines += [f"if qlevel{k} gt level/2\n  let high{k} = middle{k}\nelse\n  let low{k} = middle{k}\nend"
+              for k in (1, 2, 3)]
+    lines += ["let bisection = bisection + 1", "end"]
+    lines += [f"let point{k} = (low{k} + high{k})/2\necho point{k}_e = $&point{k}" for k in (1, 2, 3)]
+    if with_gain_and_noise:
+        lines += ["* gate noise with the auto-zero switches closed"]
+        lines += transient((0, 0, 0))
+        for k in (1, 2, 3):
+            lines += [f"noise v(xcmp{k}.g) vfront{k} dec 100 100 300g", "setplot previous",
+                      f"wrdata noise_gate{k}.txt onoise_spectrum"]
+    return "\n".join(lines)
+
+
+def channel(kit, bisections):
+    """the transistors' own 50 % points after an empty cycle, as the thresholds bench finds them"""
+    control = f"""set noaskquit
+save v(xdut.buf) q1 q2 q3 vddd
+let thresholds = vector(3)
+let thresholds[0] = {THRESHOLDS_E[0]:g}
+let thresholds[1] = {THRESHOLDS_E[1]:g}
+let thresholds[2] = {THRESHOLDS_E[2]:g}
+let c = 0
+let k = 0
+let point = 0
+let buf_empty = 0
+let level = 0
+let sens_mv_per_ke = 0
+let step1 = 0
+let step2 = 0
+let step3 = 0
+let low = 0
+let high = 0
+let middle = 0
+let target = 0
+let bad_bracket = 0
+
+* sensitivity at this corner
+alterparam qe = 0
+reset
+tran 20p 41n
+meas tran buf_at_edge find v(xdut.buf) at={EDGE}
+meas tran level_now find v(vddd) at={READ}
+let buf_empty = buf_at_edge
+let level = level_now
+alterparam qe = 3000
+reset
+tran 20p 41n
+meas tran buf_at_edge find v(xdut.buf) at={EDGE}
+let sens_mv_per_ke = (buf_at_edge - buf_empty)*1000/3
+echo channel_gain_mv_per_ke = $&sens_mv_per_ke
+
+* threshold steps, C1 = C2
+let step1 = 1.2*sens_mv_per_ke/1000
+let step2 = 3.0*sens_mv_per_ke/1000
+let step3 = 6.0*sens_mv_per_ke/1000
+alterparam vstep1 = $&step1
+alterparam vstep2 = $&step2
+alterparam vstep3 = $&step3
+
+* each comparator after an empty cycle
+foreach comparator 1 2 3
+  let target = thresholds[c]
+  let low = 0.5*target
+  let high = 1.5*target
+  alterparam qe = $&low
+  reset
+  tran 20p 41n
+  meas tran qlevel find v(q$comparator) at={READ}
+  if qlevel gt level/2
+    echo search failed: comparator $comparator fires at $&low e
+    quit 2
+  end
+  alterparam qe = $&high
+  reset
+  tran 20p 41n
+  meas tran qlevel find v(q$comparator) at={READ}
+  if qlevel lt level/2
+    echo search failed: comparator $comparator does not fire at $&high e
+    quit 2
+  end
+  let k = 0
+  while k lt {bisections}
+    let middle = (low + high)/2
+    alterparam qe = $&middle
+    reset
+    tran 20p 41n
+    meas tran qlevel find v(q$comparator) at={READ}
+    if qlevel gt level/2
+      let high = middle
+    else
+      let low = middle
+    end
+    let k = k + 1
+  end
+  let point = (low + high)/2
+  echo channel_point$comparator = $&point
+  let c = c + 1
+end"""
+    return "\n".join([
+        "BODIX model: the channel's own 50 % points after an empty cycle",
+        kit,
+        f".include {ROOT}/spice/bodix_channel.spice",
+        f".include {ROOT}/benches/bias.spice",
+        f".include {ROOT}/benches/stimulus.spice",
+        ".control", control, ".endc", ".end",
+    ]) + "\n"
+
+
+def decimate(times, curves, tolerance):
+    """indices of the points that keep every curve within tolerance of its linear interpolation;
+    every PWL corner is a breakpoint of the transient, so fewer points run faster"""
+    curves = np.atleast_2d(curves)
+    keep = [0]
+    start = 0
+    last = len(times) - 1
+    while start < last:
+        end = start + 1
+        while end < last:
+            trial = end + 1
+            span = slice(start, trial + 1)
+            weight = (times[span] - times[start]) / (times[trial] - times[start])
+            line = curves[:, start:start + 1] + weight * (curves[:, trial:trial + 1] - curves[:, start:start + 1])
+            if np.max(np.abs(curves[:, span] - line)) > tolerance:
+                break
+            end = trial
+        keep.append(end)
+        start = end
+    return np.array(keep)

@@ -78,7 +78,7 @@ Nothing is extracted from a layout yet, and no figure comes from a model. Rows t
 | booster_phase_margin | at least 45 deg | 67.367 deg | ff_hot | schematic | stability | met |
 | leak_phase_margin | at least 45 deg | 51.466 deg | ss_cold | schematic | stability | met |
 | startup | at most 10 mV | 3.8193 mV | ff_hot | schematic | startup | met |
-| model_agreement | at most 100 e | not measured |  |  | model | not built, pending |
+| model_agreement | at most 100 e | 131.25 e (comparator 1) | tt | model against schematic | model | missed |
 | logic_failures | at most 0 failures | not measured |  |  | logic | not built, pending |
 | logic_checks | at least 100 checks | not measured |  |  | logic | not built, pending |
 | flow_setup | at least 0 ns | not measured |  |  | flow | not built, pending |
@@ -121,6 +121,80 @@ resistor.
 The CSA and the comparator each have a configuration of kind analog (`signoff/bodix_csa.toml` and
 `signoff/bodix_comparator.toml`) with one row on the drawn block. Neither block is drawn yet, so both rows stand
 pending and `signoff run` ends in `SIGNOFF OPEN` for both.
+
+## Model
+
+The Python model in `model/` describes the channel by a few terms, each a function of `model/terms.py` with its
+equation beside it: the charge gain at buf at the sampling edge (S_buf), the threshold steps
+(V_step = Q_thr · S_buf · C1/C2), each comparator's offset residue after auto-zero (the mean shift of its 50 % point
+and its mismatch sigma), the CSA and buffer noise after the auto-zero's double sampling, and the gate's kT/C. A
+comparator's hit probability is a normal CDF about its 50 % point with the noise as its width, and the code is the
+number of comparators that fire, with the CSA noise common to the three and the kT/C their own.
+
+The `model` bench (`python3 -m model.bench`, a command bench) takes every parameter from block simulations that it
+runs itself at the corner it is given. All figures below are from `signoff sim signoff/bodix.toml model --corner tt`.
+
+| Block run | Parameters |
+|---|---|
+| CSA, leak loop and buffer, buf loaded by three comparator input networks (C1, C2, R_TH), stimulus of every bench | S_buf from 0 and 3000 e at 38.75 ns, out recorded for 0, 1200, 3000 and 6000 e, `.noise` at buf |
+| Three slices in one deck, each a buffer driven by the recorded out as a PWL source, one comparator, the other two comparators' input networks, a dfrtp_1, phi and phib from the kit clock inverters | 50 % points by bisection (0.5 to 1.5 times the threshold, 7 steps), signal per electron at each gate, `.noise` at each gate with the switches closed |
+| The same deck with the kit's mismatch, seeds 1 to 4 | 50 % points by bisection (0.1 to 2 times the nominal point, 6 steps), sigma about the nominal point |
+| The whole channel | the transistors' 50 % points after an empty cycle, in the form of the thresholds bench |
+
+The replayed out is scaled about the empty waveform by the charge, from the recording at each comparator's own
+threshold, and thinned to the points that keep it within 20 uV.
+
+| Figure (tt) | Comparator 1 | Comparator 2 | Comparator 3 |
+|---|---|---|---|
+| threshold step | 26.35 mV | 65.88 mV | 131.75 mV |
+| model 50 % point | 1580 e | 2660 e | 4570 e |
+| transistors' 50 % point | 1448 e | 2613 e | 4570 e |
+| offset residue | +380 e (8.3 mV at buf) | -340 e (-7.5 mV) | -1430 e (-31.4 mV) |
+| mismatch sigma, 4 samples | 295 e | 668 e | 158 e |
+| kT/C | 53.8 e | 57.1 e | 55.7 e |
+| noise (CSA and kT/C) | 122 e | 124 e | 123 e |
+
+S_buf is 21.96 mV/ke in the front-end run and 21.70 mV/ke in the channel, and the CSA and buffer noise is 109.7 e.
+hit_point_error_e is 131.25 e, so the model_agreement row is missed at comparator 1, while comparators 2 and 3 agree
+within 47 e. The comparator sees out from a stiff source, so the kicks that its own switches and the other
+comparators put on buf reach the CSA through the follower's gate capacitance in the channel but not in the model. A
+first cut of the block deck, whose input-network loads held their gates with a switch that kicked buf by 48 mV,
+gave 1523 e for comparator 1, which shows how far comparator 1's point follows what reaches buf around the clock
+edge. The model is not tuned on the channel's answer. The mismatch sigma rests on four samples and is no dispersion
+figure. Seed 2 put comparator 2 at 1411 e, about 1250 e below its nominal point.
+
+The bench runs in 3 min 48 s of wall time on one thread.
+
+### Plots
+
+`make plots` writes three PNGs into doc/ from `model/plots.py` and the parameters that the model bench leaves in
+build/. `make hit-rate` prints the rate figures below from `model/hitrate.py`. `make test-model` runs the model's
+tests. The plots are written by make plots from model/plots.py:
+
+| File | Contents |
+|---|---|
+| doc/model_scurves.png | s-curves of the three comparators with the noise |
+| doc/model_code_map.png | probability of each code against charge, 0 to 13440 e |
+| doc/model_matrix_spread.png | 50 % points of an 8 by 4 matrix drawn from the mismatch sigma (seed 1) |
+
+### Hit rate
+
+A hit leaves its charge on Cf, the discharge pair returns it at 0.5 nA, and the leak loop follows the mean hit current
+with a 10 us time constant within its 10 nA range. out may rise 360 mV above its baseline, 13440 e at 26.7 mV/ke.
+Hits arrive at random cycles (seed 1). The figures are the model's, not a simulation of transistors.
+
+| Figure | Value |
+|---|---|
+| rate returned by the discharge pair alone, 3000 e hits | 1.04 MHz |
+| largest sustained rate at 3000 e with at most 0.1 % of hits above the range, 200000 cycles | 0.68 MHz |
+| code error rate at 1 % occupancy | 3.0 % of 1020 hits |
+| code error rate at 2 % occupancy | 8.2 % of 2025 hits |
+| code error rate at 5 % occupancy | 26 % of 5004 hits |
+
+The code error rates are taken over 100000 cycles with hit charges uniform from 0 to 10000 e, and count the hits
+whose code differs from the code of the same hit, with the same noise, in an empty pixel. A hit that arrives while
+an earlier one drains loses 6 e to the discharge before it, and the range cuts off what lies above 13440 e of stored
+charge. The range sets nearly all of these errors, because a 10000 e hit takes 3.2 us to drain at 0.5 nA.
 
 ## Use
 
@@ -165,6 +239,7 @@ through 200 ohm, and each bias line is an ideal current source with 1 pF.
 | thresholds | point1_empty_e to point3_full_e, the 50 % points of the three comparators after an empty and after a 7000 e cycle (bisection from 0.5 to 1.5 times the threshold in 7 steps), and error_pct, the worst distance from the thresholds | all |
 | pileup | second_hit_detected | all |
 | recovery | second_hit_change_pct and undershoot_mv: a 1200 e hit 0.5 to 3 us after a 10000 e hit | all |
+| model | hit_point_error_e, the model's and the transistors' 50 % points and the model's parameters (Model, above) | tt |
 
 ### Run times
 
@@ -184,6 +259,7 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | pileup bench | 17 s |
 | recovery bench | 25 s |
 | thresholds bench (56 runs) | 2 min 55 s |
+| model bench | 3 min 48 s |
 | dispersion bench, one sample at ss_cold (`--samples 0`) | 40 s |
 | dispersion bench, 30 samples at ss_cold on 8 cores | 3 min 53 s |
 | `make -j2 crossings` (16 runs, two at once) | 1 min 49 s |
