@@ -163,7 +163,7 @@ gave 1523 e for comparator 1, which shows how far comparator 1's point follows w
 edge. The model is not tuned on the channel's answer. The mismatch sigma rests on four samples and is no dispersion
 figure. Seed 2 put comparator 2 at 1411 e, about 1250 e below its nominal point.
 
-The bench runs in 3 min 48 s of wall time on one thread.
+The bench runs in 3 min 48 s of wall time on one thread (3 min 59 s with another simulation beside it).
 
 ### Plots
 
