@@ -6,6 +6,7 @@ CROSSINGS_CONFIG := crossings/bodix_crossings.toml
 CROSSINGS := ff_low_hot ss_low_hot ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES := channel sensitivity stability startup
 CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(crossing).log))
+MODEL_PARAMETERS := build/signoff/bodix.sim.model/spec/model/tt/model.json
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 TYPICAL_LIB := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -14,7 +15,7 @@ LOGIC_DIR := $(or $(SIGNOFF_DIR),build/logic)
 SHELL := /bin/bash
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout pictures sim check signoff pending crossings power-split logic flow test-flow code-netlist clean FORCE
+.PHONY: all netlists layout pictures sim check signoff pending crossings power-split logic flow test-flow code-netlist model plots hit-rate test-model clean FORCE
 
 all: netlists
 
@@ -51,7 +52,7 @@ pending:
 	@cat signoff/pending
 
 # a configuration passes only with exit 0 and a last line of SIGNOFF PASS or OPEN
-check: netlists layout test-flow
+check: netlists layout test-flow test-model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rm -f build/verdicts.txt
 	@for config in $(CONFIGS); do \
@@ -108,6 +109,21 @@ build/bodix_code.spice: rtl/bodix_code.sv flow/spice_netlist.py
 		hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 		opt_clean -purge; stat -liberty $(TYPICAL_LIB); write_json build/bodix_code.json"
 	python3 flow/spice_netlist.py build/bodix_code.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice bodix_code $@
+# model at tt: its parameters come from the model bench, which also runs the channel
+model: netlists
+	signoff sim $(CONFIG) model --corner tt
+
+$(MODEL_PARAMETERS):
+	$(MAKE) --no-print-directory model
+
+plots: $(MODEL_PARAMETERS)
+	python3 -m model.plots $(MODEL_PARAMETERS) doc
+
+hit-rate: $(MODEL_PARAMETERS)
+	python3 -m model.hitrate $(MODEL_PARAMETERS)
+
+test-model:
+	python3 -m model.test_model
 
 FORCE:
 
