@@ -87,74 +87,77 @@ A bubble pattern keeps the number of comparators that fired as its code, so a si
 code by at most one step. The valid register samples a constant 1, so the first code after reset comes with valid
 asserted.
 
+The datasheet is doc/datasheet.md.
+
 ## Results
 
-The table holds the figures of `signoff run signoff/bodix.toml` in `bash .ci/run` on a fresh clone of this revision. Every figure comes from the
-schematic netlists built by xschem, simulated in ngspice with the kit's models at three corners (tt: 1.8 V, 27 C;
-ss_cold: ss, 1.6 V, -20 C, resistors and capacitors high; ff_hot: ff, 1.9 V, 70 C, resistors and capacitors low).
-Nothing is extracted from a layout yet, and no figure comes from a model. Rows that are not met are listed in
-`signoff/pending` with their reason.
+The table holds the figures of `signoff run signoff/bodix.toml` in `bash .ci/run` on a fresh clone of this revision.
+The channel's figures come from the schematic netlists built by xschem and simulated in ngspice with the kit's
+models at three corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.6 V, -20 C, resistors and capacitors high; ff_hot: ff,
+1.9 V, 70 C, resistors and capacitors low). The CSA and the comparator are drawn, and their schematics have lost the
+estimated wire loads that LVS would refuse, but the channel still simulates them as schematics, because the channel
+on the extracted cells misses the typical-corner codes row (Layout, below). No cell of the channel is extracted in
+these figures. The model row compares the Python model with the same transistors. Rows that are not met are listed
+in `signoff/pending` with their reason.
 
 | Row | Limit | Worst value | Corner | Source | Bench | Status |
 |---|---|---|---|---|---|---|
 | function_typical | at least 4 codes | 4 codes | tt | schematic | channel | met |
-| codes | at least 4 codes | 3 codes | ss_cold, ff_hot | schematic | channel | missed, pending |
-| sensitivity | at least 8 mV/ke | 18.547 mV/ke | ss_cold | schematic | sensitivity | met |
-| enc | at most 150 e | 122.67 e | ff_hot | schematic | noise | met |
-| dispersion | at most 90 e | 141.62 e | ss_cold, sigma of 30 samples | schematic | dispersion | missed, pending |
-| leakage | at most 10 % | 0.33036 % | ff_hot | schematic | sensitivity | met |
-| csa_phase_margin | at least 55 deg | 81.690 deg | tt | schematic | stability | met |
-| power | at most 40 uW | 38.471 uW | tt | schematic | power | met |
-| booster_phase_margin | at least 45 deg | 67.367 deg | ff_hot | schematic | stability | met |
-| leak_phase_margin | at least 45 deg | 51.466 deg | ss_cold | schematic | stability | met |
-| startup | at most 10 mV | 3.8193 mV | ff_hot | schematic | startup | met |
-| model_agreement | at most 100 e | 131.25 e (comparator 1) | tt | model against schematic | model | missed |
-| logic_failures | at most 0 failures | not measured |  |  | logic | not built, pending |
-| logic_checks | at least 100 checks | not measured |  |  | logic | not built, pending |
-| flow_setup | at least 0 ns | not measured |  |  | flow | not built, pending |
-| flow_hold | at least 0 ns | not measured |  |  | flow | not built, pending |
-| flow_route | at most 0 violations | not measured |  |  | flow | not built, pending |
-| pileup (stretch) | at least 1 hit | 0 hits | all | schematic | pileup | missed, gates nothing |
-| recovery (project row) | at most 10 % | 5.5472 % | tt | schematic | recovery | met |
-| threshold_accuracy (project row) | at most 15 % | no value at ss_cold (35.5 % at ff_hot, 30.9 % at tt) | ss_cold | schematic | thresholds | missed, pending |
+| codes | at least 4 codes | 2 codes | ss_cold | schematic | channel | missed, pending |
+| sensitivity | at least 8 mV/ke | 18.757 mV/ke | ss_cold | schematic | sensitivity | met |
+| enc | at most 150 e | 122.09 e | ff_hot | schematic | noise | met |
+| dispersion | at most 90 e | 119.93 e | ss_cold, sigma of 30 samples | schematic | dispersion | missed, pending |
+| leakage | at most 10 % | 0.31893 % | ff_hot | schematic | sensitivity | met |
+| csa_phase_margin | at least 55 deg | 80.842 deg | tt | schematic | stability | met |
+| power | at most 40 uW | 38.503 uW | tt | schematic | power | met |
+| booster_phase_margin | at least 45 deg | 67.43 deg | ff_hot | schematic | stability | met |
+| leak_phase_margin | at least 45 deg | 51.477 deg | ss_cold | schematic | stability | met |
+| startup | at most 10 mV | 3.8199 mV | ff_hot | schematic | startup | met |
+| model_agreement | at most 100 e | 121.88 e | tt | model against schematic | model | missed, pending |
+| logic_failures | at most 0 failures | 0 failures | none | RTL in Icarus | logic | met |
+| logic_checks | at least 100 checks | 344 checks | none | RTL in Icarus | logic | met |
+| flow_setup | at least 0 ns | 17.23 ns | slow and fast | routed code logic | flow | met |
+| flow_hold | at least 0 ns | 4.3 ns | slow and fast | routed code logic | flow | met |
+| flow_route | at most 0 violations | 0 violations | | routed code logic | flow | met |
+| pileup (stretch) | at least 1 hit | 0 hits | ss_cold | schematic | pileup | missed, gates nothing |
+| recovery (project row) | at most 10 % | 5.4938 % | tt | schematic | recovery | met |
+| threshold_accuracy (project row) | at most 15 % | no value at ss_cold (34.0 % at tt, 16.0 % at ff_hot) | ss_cold | schematic | thresholds | missed, pending |
+
+The two drawn blocks are judged on their extracted netlists in their own configurations.
+
+| Configuration | Row | Limit | Worst value | Source | Status |
+|---|---|---|---|---|---|
+| bodix_csa | csa_phase_margin | at least 55 deg | 83.85 deg at ss_cold | extracted CSA, loads as schematics | met, SIGNOFF PASS |
+| bodix_comparator | comparator_decisions | at least 4 decisions | 2 at tt, ss_cold and ff_hot | extracted comparator, buffer as schematic | missed, pending |
 
 The three 50 % points of the thresholds bench, after an empty and after a 7000 e cycle, in electrons:
 
 | Corner | Comparator 1 (1200 e) | Comparator 2 (3000 e) | Comparator 3 (6000 e) |
 |---|---|---|---|
-| tt | 1448, 1570 | 2613, 2707 | 4570, 4195 |
-| ss_cold | 1439, above 1800 (no value) | not reached | not reached |
-| ff_hot | 1627, 1345 | 3293, 2965 | 5930, 5180 |
+| tt | 1289, 1336 | 2426, 2449 | 4336, 3961 |
+| ss_cold | above 1800 after 7000 e (no value) | not reached | not reached |
+| ff_hot | 1364, 1177 | 3012, 2801 | 5648, 5039 |
 
-At ss_cold the bench stops at comparator 1, which does not fire at 1800 e after a 7000 e cycle (the point after an
-empty cycle, 1439 e, comes from `signoff sim signoff/bodix.toml thresholds --corner ss_cold`).
+At ss_cold the bench stops at comparator 1, which does not fire at 1800 e after a 7000 e cycle.
 
-The channel takes 38.5 uW at tt (power bench): 30.6 uW from vdda with the bias lines and 7.8 uW from vddd. By block
-(`make power-split`, device currents of the same stimulus) the CSA takes 9.9 uW, the buffer 3.5 uW, the leak loop
-0.02 uW and each comparator about 5.5 uW (measured on comparator 1), and the bias sources fed from vdda about
-1 uW. The clock drivers and registers share vddd and are not split.
+The channel takes 38.5 uW at tt (power bench). By block (`make power-split`, device currents of the power bench's
+stimulus, run on the previous revision with the wire-load estimates) the CSA takes 9.9 uW, the buffer 3.5 uW, the
+leak loop 0.02 uW and each comparator about 5.5 uW (measured on comparator 1), and the bias sources fed from vdda
+about 1 uW. The clock drivers and registers share vddd (7.8 uW) and are not split.
 
 ENC is an estimate from `.noise`: ngspice has no periodic noise analysis, and its devices are silent in transient.
 The CSA and buffer part is the buffer noise weighted by the auto-zero's double sampling 12.5 ns apart
 (4 sin²(πfT)), the kT/C part is the noise on comparator 1's gate integrated with the switches closed, and both are
 referred to the input with the signal per electron measured at the sampling edge in the same deck. The comparator's
-own noise during the decision is not included.
+own noise during the decision is not included. At ff_hot the CSA part is 101.7 e and the kT/C part 67.6 e.
 
-ENC and dispersion added in quadrature give 188 e, against the stretch figure of 126 e (a recorded goal that gates
+ENC and dispersion added in quadrature give 171 e, against the stretch figure of 126 e (a recorded goal that gates
 nothing).
 
 The comparator still carries its 250 kohm threshold resistor. Three designs without it were simulated and none kept
 the typical-corner codes within the power row. Their figures and the cause (the front end's 2.7 ns settling and the
 clocked inverter's decision time) are recorded in doc/design_notes.md, under Comparator without the threshold
-resistor.
-
-The CSA and the comparator each have a configuration of kind analog (`signoff/bodix_csa.toml` and
-`signoff/bodix_comparator.toml`) with one row on the drawn block. Both blocks are drawn, the CSA by
-`layout/bodix_csa.tcl` and the comparator by `layout/bodix_comparator.tcl`, and both pass DRC in the kit's KLayout
-and Magic decks and LVS. The extracted CSA has a phase margin of 83.85 deg at worst (ss_cold), while the extracted
-comparator makes 2 of its 4 decisions at every corner, so its row stands pending. The layouts, their extracted
-figures and their effect on the channel are described in doc/design_notes.md, under CSA layout and Comparator
-layout.
+resistor, and three sizing attempts on the dispersion under Threshold dispersion.
 
 ## Layout
 
@@ -177,6 +180,12 @@ alone already take about 1600 um² against those 1250 um².
 
 Both pictures are written from the GDS by `make pictures` (layout/picture.py).
 
+Both cells pass DRC in the kit's KLayout and Magic decks and LVS. In scratch configurations that put the extracted
+cells into the channel (`signoff sim CONFIG channel --corner C`), the channel read 2 of 4 codes at tt with the
+extracted comparator and 3 with the extracted CSA, because the wiring adds 4 to 7 fF on the comparator's inner nodes
+and 0.47 fF across C_F. The channel's rows therefore still run on the schematics, and the extracted core stands
+pending with three attempts in doc/design_notes.md (Channel on the extracted core).
+
 ## Model
 
 The Python model in `model/` describes the channel by a few terms, each a function of `model/terms.py` with its
@@ -187,7 +196,8 @@ comparator's hit probability is a normal CDF about its 50 % point with the noise
 number of comparators that fire, with the CSA noise common to the three and the kT/C their own.
 
 The `model` bench (`python3 -m model.bench`, a command bench) takes every parameter from block simulations that it
-runs itself at the corner it is given. All figures below are from `signoff sim signoff/bodix.toml model --corner tt`.
+runs itself at the corner it is given. The figures below come from the model bench in the `signoff run` of `bash .ci/run`
+on a fresh clone of this revision, at tt, on the schematics of the CSA and the comparator without their wire loads.
 
 | Block run | Parameters |
 |---|---|
@@ -201,30 +211,32 @@ threshold, and thinned to the points that keep it within 20 uV.
 
 | Figure (tt) | Comparator 1 | Comparator 2 | Comparator 3 |
 |---|---|---|---|
-| threshold step | 26.35 mV | 65.88 mV | 131.75 mV |
-| model 50 % point | 1580 e | 2660 e | 4570 e |
-| transistors' 50 % point | 1448 e | 2613 e | 4570 e |
-| offset residue | +380 e (8.3 mV at buf) | -340 e (-7.5 mV) | -1430 e (-31.4 mV) |
-| mismatch sigma, 4 samples | 295 e | 668 e | 158 e |
-| kT/C | 53.8 e | 57.1 e | 55.7 e |
-| noise (CSA and kT/C) | 122 e | 124 e | 123 e |
+| threshold step | 26.95 mV | 67.36 mV | 134.73 mV |
+| model 50 % point | 1410.9 e | 2472.7 e | 4289.1 e |
+| transistors' 50 % point | 1289.1 e | 2425.8 e | 4335.9 e |
+| offset residue | +210.9 e (4.7 mV at buf) | -527.3 e (-11.8 mV) | -1710.9 e (-38.4 mV) |
+| mismatch sigma, 4 samples | 137.8 e | 131.1 e | 131.1 e |
+| kT/C | 54.3 e | 58.2 e | 55.1 e |
+| noise (CSA and kT/C) | 122.0 e | 123.8 e | 122.4 e |
 
-S_buf is 21.96 mV/ke in the front-end run and 21.70 mV/ke in the channel, and the CSA and buffer noise is 109.7 e.
-hit_point_error_e is 131.25 e, so the model_agreement row is missed at comparator 1, while comparators 2 and 3 agree
+S_buf is 22.45 mV/ke in the front-end run and 22.22 mV/ke in the channel, and the CSA and buffer noise is 109.3 e.
+hit_point_error_e is 121.88 e, so the model_agreement row is missed at comparator 1, while comparators 2 and 3 agree
 within 47 e. The comparator sees out from a stiff source, so the kicks that its own switches and the other
-comparators put on buf reach the CSA through the follower's gate capacitance in the channel but not in the model. A
-first cut of the block deck, whose input-network loads held their gates with a switch that kicked buf by 48 mV,
-gave 1523 e for comparator 1, which shows how far comparator 1's point follows what reaches buf around the clock
-edge. The model is not tuned on the channel's answer. The mismatch sigma rests on four samples and is no dispersion
-figure. Seed 2 put comparator 2 at 1411 e, about 1250 e below its nominal point.
+comparators put on buf reach the CSA through the follower's gate capacitance in the channel but not in the model. An
+earlier run of the model bench, on the schematics that still carried the wire-load estimates, gave 131.25 e at
+comparator 1 (1580 against 1448 e), and a first cut of the block deck, whose input-network loads held their gates
+with a switch that kicked buf by 48 mV, gave 1523 e there. Comparator 1's point thus follows what reaches buf around
+the clock edge. The model is not tuned on the channel's answer. The mismatch sigma rests on four samples and is no
+dispersion figure.
 
-The bench runs in 3 min 48 s of wall time on one thread (3 min 59 s with another simulation beside it).
+The bench ran in 5 min 42 s of wall time in that CI run, beside the other benches.
 
 ### Plots
 
 `make plots` writes three PNGs into doc/ from `model/plots.py` and the parameters that the model bench leaves in
 build/. `make hit-rate` prints the rate figures below from `model/hitrate.py`. `make test-model` runs the model's
-tests. The plots are written by make plots from model/plots.py:
+tests. The plots are written by make plots from model/plots.py, and they and the hit-rate figures below come from
+the parameters of the earlier model run on the schematics with the wire-load estimates:
 
 | File | Contents |
 |---|---|
@@ -323,6 +335,21 @@ worst over both corners, and route_violations. It exits non-zero when a report i
 | logic | failures, checks | none (RTL) |
 | flow | setup_slack_ns, hold_slack_ns, route_violations | slow and fast of the flow |
 
+### Planted faults
+
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, with its first lines
+saying that it is a deliberate test bug. The results are those of the CI run of this revision.
+
+| Fault | Slip | Configuration | Must fail | Result |
+|---|---|---|---|---|
+| missing_booster_cap | C_BST left out of the CSA schematic | bodix | booster_phase_margin | caught |
+| feedback_cap_size | C_F drawn at 3.16 by 3.16 um, about four times its value | bodix | sensitivity (and the model's gain falls from 22 to 6.5 mV/ke) | caught |
+| bubble_ignores_101 | the bubble flag compares the wrong bits, so a stored 101 is not flagged | bodix | logic_failures | caught |
+| zero_threshold_step | comparator 1's threshold step set to zero | bodix | dispersion | pending, because the dispersion row fails without it |
+| c2_one_unit_short | C2 drawn one unit short of C1 in the comparator layout | bodix_comparator | lvs | caught |
+
+The zero_threshold_step fault reruns the 30-sample dispersion bench and takes most of the faults' time in CI.
+
 ### Run times
 
 Measured on this machine with `signoff sim ... --corner tt` (wall time, one ngspice thread a run, other simulations
@@ -346,9 +373,9 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | dispersion bench, one sample at ss_cold (`--samples 0`) | 40 s |
 | dispersion bench, 30 samples at ss_cold on 8 cores | 3 min 53 s |
 | `make -j2 crossings` (16 runs, two at once) | 1 min 49 s |
-| `bash .ci/run` in a fresh clone (three configurations, both planted faults) | 12 min |
 | logic bench | 0.6 s |
 | flow bench, synthesis to final report | 57 s |
+| `bash .ci/run` in a fresh clone with an empty HOME (three configurations, five planted faults) | 27 min 40 s, of which the faults of the channel take 16 min 27 s |
 
 ## Layout of the repository
 

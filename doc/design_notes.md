@@ -362,6 +362,10 @@ The cause is the comparator's speed, as in the dispersion and threshold rows. It
 schematic, and 4 to 7 fF of wiring on d1, d2, p and g move the 50 % points beyond the test charges. Neither change was
 kept.
 
+Without the wire-load estimates the schematic channel reads 4, 2 and 4 codes at tt, ss_cold and ff_hot (3 at
+ss_cold and ff_hot with them), and its dispersion at ss_cold is 119.9 e instead of 141.6 e (`signoff run
+signoff/bodix.toml` in CI). These figures are more favourable than the extracted ones above.
+
 ## Testbenches
 
 **Mismatch switched back on.** `.csparam` is evaluated again at every reset, so a vector made from mc_mm_switch read
