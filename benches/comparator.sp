@@ -3,9 +3,8 @@ BODIX comparator: decisions for 800 and 1600 e against 1200 e through the buffer
 .include benches/bias.spice
 
 .param electron = 1.602e-19
-.param qe = 0 qpre = 0 vstep1 = 0 vstep2 = 0 vstep3 = 0
+.param qe = 0 qpre = 0 ileak = 0 vstep1 = 0 vstep2 = 0 vstep3 = 0
 .param tcycle = 25n
-.param out_baseline = 0.72
 
 * supplies
 vsupa vdda 0 {vdd}
@@ -14,6 +13,12 @@ vsupd vddd 0 {vddd}
 vgndd vssd 0 0
 
 * bias lines as in the channel
+ibcsa ib_csa vssa {ibias_csa}
+cbcsa ib_csa vssa 1p
+ibfb ib_fb vssa {ibias_fb}
+cbfb ib_fb vssa 1p
+ibleak vdda ib_leak {ibias_leak}
+cbleak vdda ib_leak 1p
 ibcmp1 ib_cmp1 vssa {ibias_cmp1}
 cbcmp1 ib_cmp1 vssa 1p
 ibcmp2 vdda ib_cmp2 {ibias_cmp2}
@@ -39,18 +44,14 @@ rth2 th2_source th2 2k
 vth3 th3_source 0 pulse(0.9 {0.9 - vstep3} 2n 0.5n 0.5n 12n {tcycle})
 rth3 th3_source th3 2k
 
-* CSA output: the charge integrates on 6 fF during the 1 ns pulse, settles with the 3 ns time constant
-* that the channel's CSA shows at tt, and droops at the 0.5 nA of the discharge pair while it sits above the baseline
-cint q_int 0 6f
-rint q_int 0 1T
-ipre 0 q_int pulse(0 {qpre*electron/1n} 3n 0.1n 0.1n 0.9n 1)
-ihit 0 q_int pulse(0 {qe*electron/1n} {3n + tcycle} 0.1n 0.1n 0.9n 1)
-bdischarge q_int 0 i = 0.5n*tanh(v(q_int)/0.02)
-esettle settle_in 0 q_int 0 1
-rsettle settle_in settle 1k
-csettle settle 0 3p
-vbaseline baseline 0 {out_baseline}
-ecsa out baseline settle 0 1
+* sensor and front end as in the channel, so buf settles and takes the comparators' kicks as it does there
+csensor in vssa 50f
+ileakage in vssa {ileak}
+ipre in vssa pulse(0 {qpre*electron/1n} 3n 0.1n 0.1n 0.9n 1)
+ihit in vssa pulse(0 {qe*electron/1n} {3n + tcycle} 0.1n 0.1n 0.9n 1)
+xcsa in out out bst bst vbl ib_csa ib_fb vdda vssa bodix_csa
+xleak out in vbl ib_leak vdda vssa bodix_leak
+cw_out out vssa 3f
 
 * buffer and comparator 1 as the device under test
 xbuf out buf ib_sf vdda vssa bodix_buffer

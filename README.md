@@ -312,7 +312,7 @@ through 200 ohm, and each bias line is an ideal current source with 1 pF.
 | thresholds | point1_empty_e to point3_full_e, the 50 % points of the three comparators after an empty and after a 7000 e cycle (bisection from 0.5 to 1.5 times the threshold in 7 steps), and error_pct, the worst distance from the thresholds | all |
 | pileup | second_hit_detected | all |
 | recovery | second_hit_change_pct and undershoot_mv: a 1200 e hit 0.5 to 3 us after a 10000 e hit | all |
-| comparator | decisions_correct: comparator 1 for 800 and 1600 e against 1200 e after an empty and after a 7000 e cycle, driven by a modelled CSA step through the real buffer, with comparators 2 and 3 on buf and a register on out | tt, ss_cold, ff_hot |
+| comparator | decisions_correct: comparator 1 for 800 and 1600 e against 1200 e after an empty and after a 7000 e cycle, driven by the sensor, CSA, leak loop and buffer as schematics with the channel's stimulus, with comparators 2 and 3 on buf and a register on out | tt, ss_cold, ff_hot |
 | model | hit_point_error_e, the model's and the transistors' 50 % points and the model's parameters (Model, above) | tt |
 
 Two benches are commands with no process corner. The logic bench (`make logic`) runs tb/bodix_code_tb.sv in Icarus

@@ -366,6 +366,22 @@ Without the wire-load estimates the schematic channel reads 4, 2 and 4 codes at 
 ss_cold and ff_hot with them), and its dispersion at ss_cold is 119.9 e instead of 141.6 e (`signoff run
 signoff/bodix.toml` in CI). These figures are more favourable than the extracted ones above.
 
+## Model
+
+**Comparator 1's point.** In the CI run at tt the model puts comparator 1's 50 % point at 1410.9 e against the
+channel's 1289.1 e, 121.9 e apart against the 100 e of the model_agreement row, while comparators 2 and 3 agree
+within 47 e (model bench, `signoff run signoff/bodix.toml`). The model's comparator slice is driven by the CSA output
+recorded in the front-end run and replayed from a stiff source into the buffer, so the kicks that the switches and
+the other comparators put on buf do not move the CSA output as they do in the channel, where they reach it through
+the follower's gate capacitance. A first cut of the slice whose loads kicked buf by 48 mV put the point at 1523 e, so
+the point follows what reaches buf near the clock edge. The model was not fitted to the channel's answer. No fix is
+in place, and the row is pending.
+
+## Code logic flow
+
+**Core too small for the power grid.** A 30 by 30 um core stopped the stock flow at the power-grid step (PDN-0185),
+because the met5 straps had no room. A 40 by 40 um core in a 50 by 50 um die routes with no violation.
+
 ## Testbenches
 
 **Mismatch switched back on.** `.csparam` is evaluated again at every reset, so a vector made from mc_mm_switch read
@@ -388,6 +404,13 @@ last unity crossing.
 plates held at a fixed level, the schematic fired for 800 e after a 7000 e cycle at tt, because the threshold steps
 of comparators 2 and 3 no longer kicked buf. The comparator bench carries comparators 2 and 3 whole, with their
 threshold lines at 3000 and 6000 e.
+
+**A behavioural CSA in the decision bench.** The first decision bench fed the buffer from a behavioural CSA (an
+integrator on 6 fF with a fitted 3 ns settling and a tanh discharge), which is an ideal stand-in between two of the
+channel's blocks. The bench now carries the sensor, the CSA and the leak loop as schematics with the channel's
+stimulus. The decisions are unchanged: 2, 2 and 2 at tt, ss_cold and ff_hot on the extracted comparator, and 4, 3
+and 4 on the schematic (`signoff sim signoff/bodix_comparator.toml comparator --corner C`, with `--schematic` for the
+second set).
 
 **Parallel runs of one bench.** `signoff sim` empties the bench's run folder first, so two corners of the same bench
 started together leave one of them without a log. Corners of one bench are run one after the other.
