@@ -207,7 +207,11 @@ on a fresh clone of this revision, at tt, on the schematics of the CSA and the c
 | The whole channel | the transistors' 50 % points after an empty cycle, in the form of the thresholds bench |
 
 The replayed out is scaled about the empty waveform by the charge, from the recording at each comparator's own
-threshold, and thinned to the points that keep it within 20 uV.
+threshold, and thinned to the points that keep it within 20 uV. The PWL source is an ideal stand-in for the CSA, and the
+other comparators' input networks hold their gates with 1 Gohm instead of a switch, in the model's own block runs
+only. Both are simplifications of the model, not of the channel's benches, and the first is the likely cause of the
+miss at comparator 1 below. The input networks are also drawn there as the former single 3.72 um capacitors and one
+35 um resistor, not as the present units, which differ by less than 0.2 %.
 
 | Figure (tt) | Comparator 1 | Comparator 2 | Comparator 3 |
 |---|---|---|---|
@@ -265,33 +269,36 @@ charge. The range sets nearly all of these errors, because a 10000 e hit takes 3
 
 ## Use
 
-The tools that the project needs are ngspice, xschem, Magic, the SKY130 kit under `PDK_ROOT`, GNU make, and
-`signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; `SIGNOFF OPEN`
+The tools that the project needs are ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the flow scripts
+under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, GNU make, Python 3 with NumPy and matplotlib, and `signoff`, the
+sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; `SIGNOFF OPEN`
 means that every miss is on the pending list.
 
 Build the netlists and run the channel bench at the typical corner:
 
     make sim
 
-Run everything that CI runs (the netlists, a whole `signoff run` of every configuration in `signoff/` other than
-the limits files, and the pending list). It fails unless each configuration exits 0 with a last line of
+Run everything that CI runs (the netlists, the layouts, the tests of the flow's report reader and of the model, a
+whole `signoff run` of every configuration in `signoff/` other than the limits files, and the pending list). It fails unless each configuration exits 0 with a last line of
 `SIGNOFF PASS` or `SIGNOFF OPEN`:
 
     make check
 
 `make netlists` alone writes the leaf cells' netlists from xschem into `build/`, and `make layout` runs each layout
 script in `layout/` through Magic into `build/layout/`. One bench at one corner runs with
-`signoff sim signoff/bodix.toml BENCH --corner tt`. Three targets are run by hand and kept out of CI:
+`signoff sim signoff/bodix.toml BENCH --corner tt`. These targets are run by hand and kept out of CI:
 
 | Target | Runs | Results |
 |---|---|---|
 | `make -j2 crossings` | channel, sensitivity, stability and startup at the four crossings of `crossings/bodix_crossings.toml` | doc/crossings.md |
-| `make pictures` | layout/picture.py on every drawn cell | doc/bodix_csa_layout.png |
+| `make pictures` | layout/picture.py on every drawn cell | doc/bodix_csa_layout.png, doc/bodix_comparator_layout.png |
+| `make plots`, `make hit-rate` | the model's plots and hit-rate figures from the model bench's parameters | doc/model_*.png, Model below |
 | `make power-split` | the power bench's stimulus with each block's supply current summed from its devices (`probes/bodix_probes.toml`, with `--schematic`) | Results below |
 | `make code-netlist` | Yosys synthesis of bodix_code on the kit's typical sky130_fd_sc_hd Liberty, written as `build/bodix_code.spice` | a subcircuit with ports clk rst_n hit[2] hit[1] hit[0] code[1] code[0] valid bubble vddd vssd |
 
 `make logic` compiles and runs the code logic's testbench in Icarus, `make flow` runs the OpenROAD flow of
-bodix_code, and `make test-flow` tests the script that reads the flow's reports.
+bodix_code, `make test-flow` tests the script that reads the flow's reports, and `make test-model` tests the model's
+code.
 
 ## Testbenches
 
