@@ -109,6 +109,7 @@ build/bodix_code.spice: rtl/bodix_code.sv flow/spice_netlist.py
 		hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 		opt_clean -purge; stat -liberty $(TYPICAL_LIB); write_json build/bodix_code.json"
 	python3 flow/spice_netlist.py build/bodix_code.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice bodix_code $@
+
 # model at tt: its parameters come from the model bench, which also runs the channel
 model: netlists
 	signoff sim $(CONFIG) model --corner tt
