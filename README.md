@@ -374,7 +374,7 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | power bench | 21 s |
 | pileup bench | 17 s |
 | recovery bench | 25 s |
-| comparator bench on the extracted netlist (6 runs) | 16 s |
+| comparator bench on the extracted netlist (6 runs), three corners in the CI run | 24 s |
 | thresholds bench (56 runs) | 2 min 55 s |
 | model bench | 3 min 48 s |
 | dispersion bench, one sample at ss_cold (`--samples 0`) | 40 s |
@@ -382,7 +382,7 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | `make -j2 crossings` (16 runs, two at once) | 1 min 49 s |
 | logic bench | 0.6 s |
 | flow bench, synthesis to final report | 57 s |
-| `bash .ci/run` in a fresh clone with an empty HOME (three configurations, five planted faults) | 27 min 40 s, of which the faults of the channel take 16 min 27 s |
+| `bash .ci/run` in a fresh clone with an empty HOME (three configurations, five planted faults) | 25 min 24 s, of which the faults of the channel take 14 min 25 s |
 
 ## Layout of the repository
 
