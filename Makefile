@@ -19,7 +19,7 @@ PYTHON_EXE ?= python3
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/bodix_code.spice
 
 # xschem can exit 0 without writing a netlist, so the target is tested
 build/%.spice: xschem/%.sch xschem/%.sym
@@ -98,7 +98,7 @@ flow:
 test-flow:
 	python3 flow/test_flow_figures.py
 
-# gate-level code logic on the typical kit cells, not yet part of the channel netlist
+# gate-level code logic on the typical kit cells, for the channel netlist
 code-netlist: build/bodix_code.spice
 
 build/bodix_code.spice: rtl/bodix_code.sv flow/spice_netlist.py

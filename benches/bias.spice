@@ -1,4 +1,4 @@
-.param ibias_csa = 0.5u
+.param ibias_csa = 0.45u
 .param ibias_fb = 1n
 .param ibias_leak = 2n
 .param ibias_sf = 0.25u

@@ -61,14 +61,14 @@ while k lt 4
     reset
     tran 20p 41n
     meas tran level find v(vddd) at=40.5n
-    meas tran q1level find v(q1) at=40.5n
-    meas tran q2level find v(q2) at=40.5n
-    meas tran q3level find v(q3) at=40.5n
-    let bit1 = q1level gt level/2
-    let bit2 = q2level gt level/2
-    let bit3 = q3level gt level/2
-    let match = (bit1 eq (k gt 0)) and (bit2 eq (k gt 1)) and (bit3 eq (k gt 2))
-    echo case $&qnow e after $&qbefore e reads q3q2q1 $&bit3$&bit2$&bit1
+    meas tran code1level find v(code1) at=40.5n
+    meas tran code0level find v(code0) at=40.5n
+    meas tran validlevel find v(valid) at=40.5n
+    meas tran bubblelevel find v(bubble) at=40.5n
+    let code = 2*(code1level gt level/2) + (code0level gt level/2)
+    let flags_right = (validlevel gt level/2) and (bubblelevel lt level/2)
+    let match = (code eq k) and flags_right
+    echo case $&qnow e after $&qbefore e reads code $&code, valid and no bubble $&flags_right
     if match eq 0
       let right = 0
     end

@@ -62,7 +62,9 @@ let gate_first = gate_at_edge
 reset
 tran 20p 41n
 meas tran gate_at_edge find v(xdut.xcmp1.g) at=38.75n
-meas tran q1level find v(q1) at=40.5n
+meas tran code1level find v(code1) at=40.5n
+meas tran code0level find v(code0) at=40.5n
+let hitlevel = code1level + code0level
 let repeat_error_uv = abs(gate_at_edge - gate_first)*1e6
 print repeat_error_uv
 if repeat_error_uv gt 1
@@ -71,15 +73,17 @@ if repeat_error_uv gt 1
 end
 
 * bracket ends must read no hit and a hit
-if q1level gt level/2
+if hitlevel gt level/2
   echo search failed: comparator 1 fires at $&low e
   let bad_bracket = 1
 end
 alterparam qe = $&high
 reset
 tran 20p 41n
-meas tran q1level find v(q1) at=40.5n
-if q1level lt level/2
+meas tran code1level find v(code1) at=40.5n
+meas tran code0level find v(code0) at=40.5n
+let hitlevel = code1level + code0level
+if hitlevel lt level/2
   echo search failed: comparator 1 does not fire at $&high e
   let bad_bracket = 1
 end
@@ -93,8 +97,10 @@ while k lt 9
   alterparam qe = $&middle
   reset
   tran 20p 41n
-  meas tran q1level find v(q1) at=40.5n
-  if q1level gt level/2
+  meas tran code1level find v(code1) at=40.5n
+  meas tran code0level find v(code0) at=40.5n
+  let hitlevel = code1level + code0level
+  if hitlevel gt level/2
     let high = middle
   else
     let low = middle

@@ -58,8 +58,10 @@ while k lt 3
   reset
   tran 20p 41n
   meas tran level find v(vddd) at=40.5n
-  meas tran q1level find v(q1) at=40.5n
-  let bit1 = q1level gt level/2
+  meas tran code1level find v(code1) at=40.5n
+  meas tran code0level find v(code0) at=40.5n
+  let hitlevel = code1level + code0level
+  let bit1 = hitlevel gt level/2
   echo $&qnow e after $&qbefore e: comparator 1 reads $&bit1
   if bit1 eq wanted[k]
     let passed = passed + 1

@@ -35,7 +35,7 @@ vreset rst_n 0 pwl(0 {vddd*ramp_from} 10u {vddd})
 csensor in vssa 50f
 ileakage in vssa {ileak}
 
-xdut in clk th1 th2 th3 rst_n q1 q2 q3 ib_csa ib_fb ib_leak ib_sf ib_cmp1 ib_cmp2
+xdut in clk th1 th2 th3 rst_n code1 code0 valid bubble ib_csa ib_fb ib_leak ib_sf ib_cmp1 ib_cmp2
 + vdda vssa vddd vssd bodix_channel
 
 .control

@@ -43,5 +43,5 @@ ihit in vssa pulse(0 {qe*electron/1n} {3n + tcycle} 0.1n 0.1n 0.9n 1)
 
 vreset rst_n 0 {vddd}
 
-xdut in clk th1 th2 th3 rst_n q1 q2 q3 ib_csa ib_fb ib_leak ib_sf ib_cmp1 ib_cmp2
+xdut in clk th1 th2 th3 rst_n code1 code0 valid bubble ib_csa ib_fb ib_leak ib_sf ib_cmp1 ib_cmp2
 + vdda vssa vddd vssd bodix_channel

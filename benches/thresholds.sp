@@ -64,16 +64,20 @@ foreach comparator 1 2 3
     alterparam qe = $&low
     reset
     tran 20p 41n
-    meas tran qlevel find v(q$comparator) at=40.5n
-    if qlevel gt level/2
+    meas tran code1level find v(code1) at=40.5n
+    meas tran code0level find v(code0) at=40.5n
+    let fired = 2*(code1level gt level/2) + (code0level gt level/2) ge $comparator
+    if fired
       echo search failed: comparator $comparator fires at $&low e after $history e
       let bad_bracket = 1
     end
     alterparam qe = $&high
     reset
     tran 20p 41n
-    meas tran qlevel find v(q$comparator) at=40.5n
-    if qlevel lt level/2
+    meas tran code1level find v(code1) at=40.5n
+    meas tran code0level find v(code0) at=40.5n
+    let fired = 2*(code1level gt level/2) + (code0level gt level/2) ge $comparator
+    if fired eq 0
       echo search failed: comparator $comparator does not fire at $&high e after $history e
       let bad_bracket = 1
     end
@@ -88,8 +92,10 @@ foreach comparator 1 2 3
       alterparam qe = $&middle
       reset
       tran 20p 41n
-      meas tran qlevel find v(q$comparator) at=40.5n
-      if qlevel gt level/2
+      meas tran code1level find v(code1) at=40.5n
+      meas tran code0level find v(code0) at=40.5n
+      let fired = 2*(code1level gt level/2) + (code0level gt level/2) ge $comparator
+      if fired
         let high = middle
       else
         let low = middle

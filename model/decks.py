@@ -200,7 +200,7 @@ def comparator_search(steps_v, low_e, high_e, bisections, with_gain_and_noise):
 def channel(kit, bisections):
     """the transistors' own 50 % points after an empty cycle, as the thresholds bench finds them"""
     control = f"""set noaskquit
-save v(xdut.buf) q1 q2 q3 vddd
+save v(xdut.buf) code1 code0 vddd
 let thresholds = vector(3)
 let thresholds[0] = {THRESHOLDS_E[0]:g}
 let thresholds[1] = {THRESHOLDS_E[1]:g}
@@ -251,16 +251,20 @@ foreach comparator 1 2 3
   alterparam qe = $&low
   reset
   tran 20p 41n
-  meas tran qlevel find v(q$comparator) at={READ}
-  if qlevel gt level/2
+  meas tran code1level find v(code1) at={READ}
+  meas tran code0level find v(code0) at={READ}
+  let fired = 2*(code1level gt level/2) + (code0level gt level/2) ge $comparator
+  if fired
     echo search failed: comparator $comparator fires at $&low e
     quit 2
   end
   alterparam qe = $&high
   reset
   tran 20p 41n
-  meas tran qlevel find v(q$comparator) at={READ}
-  if qlevel lt level/2
+  meas tran code1level find v(code1) at={READ}
+  meas tran code0level find v(code0) at={READ}
+  let fired = 2*(code1level gt level/2) + (code0level gt level/2) ge $comparator
+  if fired eq 0
     echo search failed: comparator $comparator does not fire at $&high e
     quit 2
   end
@@ -270,8 +274,10 @@ foreach comparator 1 2 3
     alterparam qe = $&middle
     reset
     tran 20p 41n
-    meas tran qlevel find v(q$comparator) at={READ}
-    if qlevel gt level/2
+    meas tran code1level find v(code1) at={READ}
+    meas tran code0level find v(code0) at={READ}
+    let fired = 2*(code1level gt level/2) + (code0level gt level/2) ge $comparator
+    if fired
       let high = middle
     else
       let low = middle

@@ -27,7 +27,7 @@ capacitor, so the signal and the threshold meet at one gate and the transistor's
 
 | Cell | Source | Function |
 |---|---|---|
-| bodix_csa | xschem/bodix_csa.sch | Regulated-cascode gain stage (M_IN 8/0.3 um at 4.5 uA, low-Vt cascode and booster), self-cascoded PMOS load, Cf = 6 fF MiM, and a low-Vt PMOS discharge pair on a 1 nA tail that compares out with vbl |
+| bodix_csa | xschem/bodix_csa.sch | Regulated-cascode gain stage (M_IN 8/0.3 um at 4.05 uA, low-Vt cascode and booster), self-cascoded PMOS load, Cf = 6 fF MiM, and a low-Vt PMOS discharge pair on a 1 nA tail that compares out with vbl |
 | bodix_leak | xschem/bodix_leak.sch | vbl reference from ib_leak, a nanoampere transconductor into a 300 fF filter node, M_L that supplies the DC current at in, a 2 nA sink that keeps M_L unidirectional, and a cascode that keeps the loop from relaxing at power-up |
 | bodix_buffer | xschem/bodix_buffer.sch | Low-Vt NMOS follower in its own p-well at 2 uA, driving the three C1 plates |
 | bodix_comparator | xschem/bodix_comparator.sch | C1 and C2 (30 fF each) with a 250 kohm poly resistor that delays the threshold step, an auto-zeroed single-transistor first stage whose NMOS diode gives a finite gain, an auto-zeroed PMOS second stage, a clocked first inverter and an output inverter |
@@ -46,7 +46,7 @@ beside its device, and `make netlists` writes their netlists into `build/`.
 | th1, th2, th3 | input | threshold lines, 0.9 V high, stepping down by V_step while clk is low |
 | rst_n | input | register reset, active low |
 | q1, q2, q3 | output | thermometer code, q1 for 1200 e |
-| ib_csa, ib_fb | inout | bias currents drawn out of PMOS diodes: 0.5 uA and 1 nA |
+| ib_csa, ib_fb | inout | bias currents drawn out of PMOS diodes: 0.45 uA and 1 nA |
 | ib_leak, ib_sf | inout | bias currents pushed into NMOS diodes: 2 nA and 0.25 uA |
 | ib_cmp1 | inout | 0.3 uA drawn out of the three comparators' PMOS diodes |
 | ib_cmp2 | inout | 0.3 uA pushed into the three comparators' NMOS diodes |

@@ -45,7 +45,7 @@ The test charges arrive 2.0 ns after clk falls as a 1 ns current pulse, and the 
 
 | Pin | Current | Direction | Use |
 |---|---|---|---|
-| ib_csa | 0.5 uA | drawn out of a PMOS diode | CSA load and booster, 4.5 uA in the input device |
+| ib_csa | 0.45 uA | drawn out of a PMOS diode | CSA load and booster, 4.05 uA in the input device |
 | ib_fb | 1 nA | drawn out of a PMOS diode | tail of the discharge pair |
 | ib_leak | 2 nA | pushed into an NMOS diode | vbl reference and leakage loop |
 | ib_sf | 0.25 uA | pushed into an NMOS diode | buffer sink, about 2 uA |

@@ -31,6 +31,15 @@ clkd), which gives 38.5 uW (power bench, `signoff sim signoff/bodix.toml power -
 code at ff_hot, where 1600 e after an empty cycle now reads 000 because comparator 1 is late. ENC rises to 122.7 e
 at ff_hot, and every other front-end row holds at the three corners.
 
+**Power with the code logic.** The synthesised bodix_code in place of the three registers raised the channel to
+40.21 uW at tt against 40 uW. Its fourth register (valid), clocked every cycle, costs 0.82 uW (the same bench with
+that register removed from a copy of the netlist read 39.39 uW), and the decoding gates and their loads on the
+registered bits about 0.9 uW more for the one hit of the bench. The CSA reference is now 0.45 uA instead of 0.5 uA,
+so M_IN runs at 4.05 uA (gm 89 uS against 98 uS) and the channel takes 39.23 uW. ENC at ff_hot rises from 122.1 to
+125.8 e, the channel still reads 4, 2 and 4 codes at tt, ss_cold and ff_hot, and both loop margins at ss_cold hold
+(`signoff sim signoff/bodix.toml power --corner tt`, and the channel, noise and stability benches at the corners
+named).
+
 ### CSA layout
 
 The drawn CSA is 21.99 by 17.11 um (376 um², `bodix_csa.area_um2`), against the 20 by 15 um aimed at in the area
