@@ -2,6 +2,7 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,14 +12,17 @@ from model import decks, spice, terms
 MISMATCH_SAMPLES = 4
 PWL_TOLERANCE_V = 20e-6
 
+# ngspice runs at once, each on one thread: the channel and the mismatch samples
+WORKERS = 3
+
 
 def front_end(kit, directory):
     log = spice.run(decks.front_end(kit), "front_end", directory)
-    charges = decks.REFERENCE_CHARGES_E
-    edges = spice.figures(log, [f"buf_edge_{q}" for q in charges], "front_end.log")
-    waves = {q: spice.read_columns(directory / f"out_{q}.txt") for q in charges}
+    names = [f"buf_edge_{q}" for q in decks.REFERENCE_CHARGES_E] + ["out_rest"]
+    values = spice.figures(log, names, "front_end.log")
+    waves = {q: spice.read_columns(directory / f"out_{q}.txt") for q in decks.REFERENCE_CHARGES_E}
     noise = spice.read_columns(directory / "noise_buf.txt")
-    return edges, waves, noise
+    return values, waves, noise
 
 
 def replay(waves):
@@ -36,18 +40,19 @@ def comparators(kit, directory, waveform, steps_v, low_e, high_e, bisections, no
     name = "comparators" if seed is None else f"comparators_seed{seed}"
     if seed is not None:
         kit = spice.kit_header(seed)
-    deck = decks.comparators(kit, *waveform, steps_v, control)
-    log = spice.run(deck, name, directory)
+    log = spice.run(decks.comparators(kit, *waveform, control), name, directory)
     names = [f"point{k}_e" for k in (1, 2, 3)]
     if nominal:
         names += [f"gate_per_e{k}" for k in (1, 2, 3)]
     values = spice.figures(log, names, f"{name}.log")
     points = [values[f"point{k}_e"] for k in (1, 2, 3)]
-    if not nominal:
-        return points, None, None
-    gates = [values[f"gate_per_e{k}"] for k in (1, 2, 3)]
-    spectra = [spice.read_columns(directory / f"noise_gate{k}.txt") for k in (1, 2, 3)]
-    return points, gates, spectra
+    gates = [values[f"gate_per_e{k}"] for k in (1, 2, 3)] if nominal else None
+    return points, gates
+
+
+def gate_noise(kit, directory, out_rest):
+    spice.run(decks.gate_noise(kit, out_rest), "gate_noise", directory)
+    return [spice.read_columns(directory / f"noise_gate{k}.txt") for k in (1, 2, 3)]
 
 
 def channel(kit, directory):
@@ -60,6 +65,14 @@ def channel(kit, directory):
 def build(directory):
     kit = spice.kit_header()
     started = time.monotonic()
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return blocks(kit, directory, pool, started)
+
+
+def blocks(kit, directory, pool, started):
+    # the transistors' own points, beside the block runs
+    spice.write_init(directory)
+    transistors = pool.submit(channel, kit, directory)
 
     # front end alone
     edges, waves, buf_noise = front_end(kit, directory)
@@ -71,25 +84,22 @@ def build(directory):
     # the front end's figures stand even when a later search fails
     print(f"gain_mv_per_ke = {gain * 1e6:.6g}\nenc_csa_e = {csa_e:.6g}", flush=True)
 
-    # comparators behind their own buffers, nominal
+    # comparators behind the buffer, nominal
     low = [0.5 * q for q in terms.THRESHOLDS_E]
     high = [1.5 * q for q in terms.THRESHOLDS_E]
-    block_points, gate_gains, gate_noise = comparators(kit, directory, waveform, steps, low, high, 7, True)
+    block_points, gate_gains = comparators(kit, directory, waveform, steps, low, high, 7, True)
     offsets = [terms.offset_residue(p, q) for p, q in zip(block_points, terms.THRESHOLDS_E)]
-    ktc = [terms.ktc_noise_e(s[:, 0], s[:, 1], g) for s, g in zip(gate_noise, gate_gains)]
+    gate_spectra = gate_noise(kit, directory, edges["out_rest"])
+    ktc = [terms.ktc_noise_e(s[:, 0], s[:, 1], g) for s, g in zip(gate_spectra, gate_gains)]
 
     # mismatch samples, fixed seeds
-    samples = []
-    for seed in range(1, MISMATCH_SAMPLES + 1):
-        low = [0.1 * p for p in block_points]
-        high = [2 * p for p in block_points]
-        points, _, _ = comparators(kit, directory, waveform, steps, low, high, 6, False, seed=seed)
-        samples.append(points)
-    samples = np.array(samples)
+    low = [0.1 * p for p in block_points]
+    high = [2 * p for p in block_points]
+    runs = [pool.submit(comparators, kit, directory, waveform, steps, low, high, 6, False, seed=seed)
+            for seed in range(1, MISMATCH_SAMPLES + 1)]
+    samples = np.array([run.result()[0] for run in runs])
+    channel_gain, transistor_points = transistors.result()
     sigmas = [terms.mismatch_sigma(samples[:, k], block_points[k]) for k in range(3)]
-
-    # the transistors' own points
-    channel_gain, transistor_points = channel(kit, directory)
 
     model_points = [terms.hit_point(q, d) for q, d in zip(terms.THRESHOLDS_E, offsets)]
     parameters = {

@@ -29,9 +29,15 @@ cw_clkd clkd vssd 3f
 # as drawn. The gate is held by 1 Gohm rather than a switch, because a lone switch without
 # the comparator's own dummies kicks buf by tens of millivolts when it opens.
 C1_LOAD = """.subckt c1_load in th vssa
-xc1 g in sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=1 m=1
-xc2 g thd sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=1 m=1
-xr_th thd th vssa sky130_fd_pr__res_xhigh_po W=0.35 L=35 mult=1 m=1
+xc1a g in sky130_fd_pr__cap_mim_m3_1 W=2.58 L=2.58 MF=1 m=1
+xc1b g in sky130_fd_pr__cap_mim_m3_1 W=2.58 L=2.58 MF=1 m=1
+xc2a g thd sky130_fd_pr__cap_mim_m3_1 W=2.58 L=2.58 MF=1 m=1
+xc2b g thd sky130_fd_pr__cap_mim_m3_1 W=2.58 L=2.58 MF=1 m=1
+xr_th1 net1 th vssa sky130_fd_pr__res_xhigh_po W=0.35 L=7.02 mult=1 m=1
+xr_th2 net2 net1 vssa sky130_fd_pr__res_xhigh_po W=0.35 L=7.02 mult=1 m=1
+xr_th3 net3 net2 vssa sky130_fd_pr__res_xhigh_po W=0.35 L=7.02 mult=1 m=1
+xr_th4 net4 net3 vssa sky130_fd_pr__res_xhigh_po W=0.35 L=7.02 mult=1 m=1
+xr_th5 thd net4 vssa sky130_fd_pr__res_xhigh_po W=0.35 L=7.02 mult=1 m=1
 rhold g vssa 1g
 .ends c1_load
 """
@@ -90,6 +96,9 @@ def front_end(kit):
     lines += [
         "alterparam qe = 0",
         "reset",
+        "op",
+        "let out_rest = v(out)",
+        "echo out_rest = $&out_rest",
         "noise v(buf) inoise dec 200 100 30g",
         "setplot previous",
         "wrdata noise_buf.txt onoise_spectrum",
@@ -99,45 +108,57 @@ def front_end(kit):
     return "\n".join(lines) + "\n"
 
 
-def pwl(times, base, delta, scale):
-    points = [f"{t:.4e} {{{b:.6e}+{scale}*{d:.6e}}}" for t, b, d in zip(times, base, delta)]
-    rows = [" ".join(points[i:i + 4]) for i in range(0, len(points), 4)]
+def pwl(times, base, deltas):
+    """out as recorded without charge, plus scale_k times the recorded change for threshold k"""
+    def value(i):
+        terms = "".join(f"+scale{k}*{d[i]:.6e}" for k, d in zip((1, 2, 3), deltas))
+        return f"{{{base[i]:.6e}{terms}}}"
+    points = [f"{t:.4e} {value(i)}" for i, t in enumerate(times)]
+    rows = [" ".join(points[i:i + 3]) for i in range(0, len(points), 3)]
     return "pwl(\n+ " + "\n+ ".join(rows) + ")"
 
 
-def comparators(kit, times, base, deltas, steps_v, control):
-    """three slices, each a buffer fed the recorded CSA output, one comparator and the
-    other two comparators' input networks as load"""
+def comparator_block(kit, title, params, source, control):
+    """the buffer and the three comparators as in the channel, each with its threshold line and
+    register, fed from a voltage source in place of the CSA"""
     lines = [
-        "BODIX model: each comparator alone behind its own buffer, fed the recorded CSA output",
-        kit,
-    ]
-    lines += [
+        title, kit,
         f".include {ROOT}/benches/bias.spice",
-        ".param tcycle = 25n scale1 = 0 scale2 = 0 scale3 = 0",
-        ".param vstep1 = 0 vstep2 = 0 vstep3 = 0",
+        params,
         SUPPLIES,
+        bias_line("sf", "ib_sf", "{ibias_sf}", True),
         bias_line("cmp1", "ib_cmp1", "{ibias_cmp1}", False),
         bias_line("cmp2", "ib_cmp2", "{ibias_cmp2}", True),
+        "".join(threshold_line(f"th{k}", f"th{k}", f"vstep{k}") for k in (1, 2, 3)),
         CLOCK,
-        C1_LOAD,
+        f"vfront out 0 {source} ac 1",
+        "cw_out out vssa 3f",
+        "xbuf out buf ib_sf vdda vssa bodix_buffer",
+        "cw_buf buf vssa 8f",
     ]
     for k in (1, 2, 3):
-        lines += [
-            f"* slice {k}",
-            bias_line(f"sf{k}", f"ib_sf{k}", "{ibias_sf}", True),
-            "".join(threshold_line(f"th{k}{j}", f"th{k}{j}", f"vstep{j}") for j in (1, 2, 3)),
-            f"vfront{k} out{k} 0 {pwl(times, base, deltas[k - 1], f'scale{k}')} ac 1",
-            f"cw_out{k} out{k} vssa 3f",
-            f"xbuf{k} out{k} buf{k} ib_sf{k} vdda vssa bodix_buffer",
-            f"cw_buf{k} buf{k} vssa 8f",
-            f"xcmp{k} buf{k} th{k}{k} phi phib hit{k} ib_cmp1 ib_cmp2 vdda vssa bodix_comparator",
-            "".join(f"xload{k}{j} buf{k} th{k}{j} vssa c1_load\n" for j in (1, 2, 3) if j != k),
-            f"cw_hit{k} hit{k} vssd 2f",
-            f"xreg{k} clkd hit{k} rst_n vssd vssd vddd vddd q{k} sky130_fd_sc_hd__dfrtp_1",
-        ]
+        lines += [f"xcmp{k} buf th{k} phi phib hit{k} ib_cmp1 ib_cmp2 vdda vssa bodix_comparator",
+                  f"cw_hit{k} hit{k} vssd 2f",
+                  f"xreg{k} clkd hit{k} rst_n vssd vssd vddd vddd q{k} sky130_fd_sc_hd__dfrtp_1"]
     lines += [".control", "set noaskquit", "set wr_singlescale", control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def comparators(kit, times, base, deltas, control):
+    params = (".param tcycle = 25n scale1 = 0 scale2 = 0 scale3 = 0\n"
+              ".param vstep1 = 0 vstep2 = 0 vstep3 = 0")
+    title = "BODIX model: the comparators behind the buffer, fed the recorded CSA output"
+    return comparator_block(kit, title, params, pwl(times, base, deltas), control)
+
+
+def gate_noise(kit, out_rest):
+    """the gates' noise with the auto-zero switches closed, the buffer fed from a quiet source
+    at the resting CSA output, so the CSA's own noise is left out"""
+    control = "\n".join(f"noise v(xcmp{k}.g) vfront dec 100 100 300g\nsetplot previous\n"
+                         f"wrdata noise_gate{k}.txt onoise_spectrum" for k in (1, 2, 3))
+    params = ".param tcycle = 25n vstep1 = 0 vstep2 = 0 vstep3 = 0"
+    title = "BODIX model: gate noise of the comparators behind the buffer"
+    return comparator_block(kit, title, params, f"dc {out_rest:.6e}", control)
 
 
 def transient(scales):
@@ -145,55 +166,42 @@ def transient(scales):
     return lines + ["reset", "tran 20p 41n"]
 
 
-def comparator_search(steps_v, low_e, high_e, bisections, with_gain_and_noise):
-    """bisection of the three comparators at once, each slice with its own charge"""
+def comparator_search(steps_v, low_e, high_e, bisections, with_gain):
+    """bisection of one comparator after the other, each with charge at its own threshold only"""
     lines = ["save q1 q2 q3 vddd xcmp1.g xcmp2.g xcmp3.g",
-             "* results kept across runs live in the constant plot"]
-    names = ("gate_zero", "gate_per_e", "low", "high", "middle", "scale", "point")
-    lines += [f"let {name}{k} = 0" for name in names for k in (1, 2, 3)]
-    lines += ["let bisection = 0"]
-    if with_gain_and_noise:
-        lines += ["* signal at each gate, no threshold step"]
+             "* results kept across runs live in the constant plot",
+             "let low = 0", "let high = 0", "let middle = 0", "let scale = 0", "let bisection = 0"]
+    lines += [f"let gate_per_e{k} = 0" for k in (1, 2, 3)]
+    if with_gain:
+        lines += ["* signal at each gate for 3000 e, no threshold step"]
         lines += transient((0, 0, 0))
         lines += [f"meas tran gate_empty{k} find v(xcmp{k}.g) at={EDGE}" for k in (1, 2, 3)]
-        lines += [f"let gate_zero{k} = gate_empty{k}" for k in (1, 2, 3)]
-        lines += transient((1, 1, 1))
+        lines += [f"let gate_per_e{k} = gate_empty{k}" for k in (1, 2, 3)]
+        lines += transient((0, 1, 0))
         for k in (1, 2, 3):
             lines += [f"meas tran gate_full{k} find v(xcmp{k}.g) at={EDGE}",
-                      f"let gate_per_e{k} = (gate_full{k} - gate_zero{k})/{THRESHOLDS_E[k - 1]:g}",
+                      f"let gate_per_e{k} = (gate_full{k} - gate_per_e{k})/{THRESHOLDS_E[1]:g}",
                       f"echo gate_per_e{k} = $&gate_per_e{k}"]
     lines += [f"alterparam vstep{k} = {steps_v[k - 1]:.6e}" for k in (1, 2, 3)]
-    lines += [f"let low{k} = {low_e[k - 1]:.6g}" for k in (1, 2, 3)]
-    lines += [f"let high{k} = {high_e[k - 1]:.6g}" for k in (1, 2, 3)]
 
-    def scaled_run(ends):
-        run = []
-        for k in (1, 2, 3):
-            run.append(f"let scale{k} = {ends}{k}/{THRESHOLDS_E[k - 1]:g}")
-            run.append(f"alterparam scale{k} = $&scale{k}")
-        run += ["reset", "tran 20p 41n", f"meas tran level find v(vddd) at={READ}"]
-        run += [f"meas tran qlevel{k} find v(q{k}) at={READ}" for k in (1, 2, 3)]
-        return run
+    def run(k, charge):
+        return [f"let scale = {charge}/{THRESHOLDS_E[k - 1]:g}", f"alterparam scale{k} = $&scale",
+                "reset", "tran 20p 41n", f"meas tran level find v(vddd) at={READ}",
+                f"meas tran qlevel find v(q{k}) at={READ}"]
 
-    lines += ["* bracket ends must read no hit and a hit"] + scaled_run("low")
-    lines += [f"if qlevel{k} gt level/2\n  echo search failed: comparator {k} fires at $&low{k} e\nend"
-              for k in (1, 2, 3)]
-    lines += scaled_run("high")
-    lines += [f"if qlevel{k} lt level/2\n  echo search failed: comparator {k} does not fire at $&high{k} e\nend"
-              for k in (1, 2, 3)]
-    lines += ["let bisection = 0", f"while bisection lt {bisections}"]
-    lines += [f"let middle{k} = (low{k} + high{k})/2" for k in (1, 2, 3)]
-    lines += scaled_run("middle")
-    lines += [f"if qlevel{k} gt level/2\n  let high{k} = middle{k}\nelse\n  let low{k} = middle{k}\nend"
-              for k in (1, 2, 3)]
-    lines += ["let bisection = bisection + 1", "end"]
-    lines += [f"let point{k} = (low{k} + high{k})/2\necho point{k}_e = $&point{k}" for k in (1, 2, 3)]
-    if with_gain_and_noise:
-        lines += ["* gate noise with the auto-zero switches closed"]
-        lines += transient((0, 0, 0))
-        for k in (1, 2, 3):
-            lines += [f"noise v(xcmp{k}.g) vfront{k} dec 100 100 300g", "setplot previous",
-                      f"wrdata noise_gate{k}.txt onoise_spectrum"]
+    for k in (1, 2, 3):
+        lines += [f"* comparator {k}, the other two without charge"]
+        lines += [f"alterparam scale{j} = 0" for j in (1, 2, 3) if j != k]
+        lines += [f"let low = {low_e[k - 1]:.6g}", f"let high = {high_e[k - 1]:.6g}"]
+        lines += run(k, "low")
+        lines += [f"if qlevel gt level/2\n  echo search failed: comparator {k} fires at $&low e\nend"]
+        lines += run(k, "high")
+        lines += [f"if qlevel lt level/2\n  echo search failed: comparator {k} does not fire at $&high e\nend"]
+        lines += ["let bisection = 0", f"while bisection lt {bisections}", "  let middle = (low + high)/2"]
+        lines += ["  " + line for line in run(k, "middle")]
+        lines += ["  if qlevel gt level/2\n    let high = middle\n  else\n    let low = middle\n  end",
+                  "  let bisection = bisection + 1", "end",
+                  f"let point = (low + high)/2\necho point{k}_e = $&point"]
     return "\n".join(lines)
 
 

@@ -19,10 +19,17 @@ class SimulationError(RuntimeError):
     pass
 
 
+# runs share the folder, so the file is written before any of them rather than under a running ngspice
+def write_init(directory):
+    Path(directory).mkdir(parents=True, exist_ok=True)
+    init = Path(directory) / ".spiceinit"
+    if not init.exists() or init.read_text() != SPICEINIT:
+        init.write_text(SPICEINIT)
+
+
 def run(deck, name, directory):
     directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
-    (directory / ".spiceinit").write_text(SPICEINIT)
+    write_init(directory)
     deck_path = directory / f"{name}.sp"
     log_path = directory / f"{name}.log"
     deck_path.write_text(deck)

@@ -377,14 +377,22 @@ signoff/bodix.toml` in CI). These figures are more favourable than the extracted
 
 ## Model
 
-**Comparator 1's point.** In the CI run at tt the model puts comparator 1's 50 % point at 1410.9 e against the
-channel's 1289.1 e, 121.9 e apart against the 100 e of the model_agreement row, while comparators 2 and 3 agree
-within 47 e (model bench, `signoff run signoff/bodix.toml`). The model's comparator slice is driven by the CSA output
-recorded in the front-end run and replayed from a stiff source into the buffer, so the kicks that the switches and
-the other comparators put on buf do not move the CSA output as they do in the channel, where they reach it through
-the follower's gate capacitance. A first cut of the slice whose loads kicked buf by 48 mV put the point at 1523 e, so
-the point follows what reaches buf near the clock edge. The model was not fitted to the channel's answer. No fix is
-in place, and the row is pending.
+**Comparator 1's point.** The first model bench drove each comparator from a buffer of its own, fed the CSA output
+recorded in the front-end run from a stiff source, with the other two comparators' input networks as load. At tt
+it put comparator 1's 50 % point at 1410.9 e against the channel's 1289.1 e, 121.9 e apart against the 100 e of the
+model_agreement row (1457.8 against 1335.9 e after the CSA reference moved to 0.45 uA). Giving each slice its own
+sensor, CSA and leak loop in place of the stiff source made it worse, 1467.2 e for comparator 1, and the bench no
+longer finished within its 10 minutes. Runs of single decks by hand then showed where the difference lies. The
+slice deck with slices 2 and 3 idle still put comparator 1 at 1439 e, and with those slices removed at 1355 e, while
+the channel with comparators 2 and 3 replaced by their input networks gave 1336 e against 1317 e for the whole
+channel (these hand runs had no .spiceinit, so they compare only with each other). Two more comparators on phi and
+phib slow the switch edges and raise the point, and in the channel their switch kicks land on the same buf and
+lower it again, which separate buffers cannot show. The model's comparator block is now the buffer with the three
+comparators on it, each with its threshold line and register, fed the recorded CSA output, and each comparator is
+searched with charge at its own threshold only. The model then gives 1335.9, 2543.0 and 4570.3 e against the
+transistors' 1335.9, 2496.1 and 4476.6 e, 93.75 e apart at comparator 3, and the bench takes 316 s with the
+channel and the mismatch samples run beside the block runs (`signoff sim signoff/bodix.toml model --corner tt`).
+The model was not fitted to the channel's answer.
 
 ## Code logic flow
 
