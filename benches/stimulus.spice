@@ -1,5 +1,5 @@
 .param electron = 1.602e-19
-.param qe = 0 qpre = 0 ileak = 0
+.param qe = 0 qpre = 0 ileak = 0 sensor_cap = 50f
 .param vstep1 = 0 vstep2 = 0 vstep3 = 0
 .param tcycle = 25n
 
@@ -36,7 +36,7 @@ vth3 th3_source 0 pulse(0.9 {0.9 - vstep3} 2n 0.5n 0.5n 12n {tcycle})
 rth3 th3_source th3 2k
 
 * sensor: 50 fF, leakage out of in, 1 ns charge 2 ns after each clock fall
-csensor in vssa 50f
+csensor in vssa {sensor_cap}
 ileakage in vssa {ileak}
 ipre in vssa pulse(0 {qpre*electron/1n} 3n 0.1n 0.1n 0.9n 1)
 ihit in vssa pulse(0 {qe*electron/1n} {3n + tcycle} 0.1n 0.1n 0.9n 1)

@@ -20,45 +20,47 @@ figures are judged here against the rows of the specification and the headroom b
 
 runs the channel, sensitivity, stability and startup benches at every crossing with `signoff sim`, keeps each run's
 log in `build/crossings/` and collects the figures in `build/crossings/figures.txt`. A run that fails stops the
-target. The 16 runs take about 1 min 50 s of wall time, two at once (1 min 49 s in the run below).
+target. The 16 runs took about 1 min 50 s of wall time two at once on an otherwise idle machine. The run below was
+made with `make -j3 crossings` beside other simulations and was not timed.
 
 ## Results
 
-Every figure below comes from one `make -j2 crossings` on the schematic netlists built by xschem (CSA at 4.5 uA,
-comparator with its 250 kohm threshold resistor), simulated in ngspice with the kit's models. Nothing is extracted
-from a layout and nothing comes from a model.
+Every figure below comes from one `make -j3 crossings` on the schematic netlists built by xschem (CSA at 4.05 uA,
+comparator with its 250 kohm threshold resistor, the synthesised bodix_code reading the comparators), simulated in
+ngspice with the kit's models. Nothing is extracted from a layout and nothing comes from a model.
 
 | Crossing | Bench | Figures | Rows |
 |---|---|---|---|
-| ff_low_hot | channel | 4 codes correct, 20.074 mV/ke for the steps | codes met |
-| ff_low_hot | sensitivity | 20.074 mV/ke, leakage change 0.29789 %, out_top_margin_v 0.49098 V | sensitivity, leakage and headroom met |
-| ff_low_hot | stability | CSA 81.645 deg, booster 69.288 deg, leak loop 59.894 deg | all three margins met |
-| ff_low_hot | startup | 3.3235 mV at 0 nA, 3.7666 mV at 10 nA | startup met |
-| ss_low_hot | channel | 3 codes correct, 20.771 mV/ke for the steps | codes missed |
-| ss_low_hot | sensitivity | 20.771 mV/ke, leakage change 0.015887 %, out_top_margin_v 0.40165 V | sensitivity, leakage and headroom met |
-| ss_low_hot | stability | CSA 82.002 deg, booster 68.501 deg, leak loop 66.412 deg | all three margins met |
-| ss_low_hot | startup | 3.5692 mV at 0 nA, 4.1445 mV at 10 nA | startup met |
-| ss_cold_rc_low | channel | 2 codes correct, 27.552 mV/ke for the steps | codes missed |
-| ss_cold_rc_low | sensitivity | 27.552 mV/ke, leakage change 0.042344 %, out_top_margin_v 0.1108 V | sensitivity, leakage and headroom met |
-| ss_cold_rc_low | stability | CSA 83.478 deg, booster 64.602 deg, leak loop 58.126 deg | all three margins met |
-| ss_cold_rc_low | startup | 1.532 mV at 0 nA, 1.2896 mV at 10 nA | startup met |
-| ff_hot_rc_high | channel | 1 code correct, 16.672 mV/ke for the steps | codes missed |
-| ff_hot_rc_high | sensitivity | 16.672 mV/ke, leakage change 0.18414 %, out_top_margin_v 0.82599 V | sensitivity, leakage and headroom met |
-| ff_hot_rc_high | stability | CSA 81.039 deg, booster 70.877 deg, leak loop 56.768 deg | all three margins met |
-| ff_hot_rc_high | startup | 3.0682 mV at 0 nA, 3.8533 mV at 10 nA | startup met |
+| ff_low_hot | channel | 4 codes correct, 20.098 mV/ke for the steps | codes met |
+| ff_low_hot | sensitivity | 20.098 mV/ke, leakage change 0.32242 %, out_top_margin_v 0.49037 V | sensitivity, leakage and headroom met |
+| ff_low_hot | stability | CSA 80.798 deg, booster 69.403 deg, leak loop 59.891 deg | all three margins met |
+| ff_low_hot | startup | 3.3312 mV at 0 nA, 3.7645 mV at 10 nA | startup met |
+| ss_low_hot | channel | 3 codes correct, 20.785 mV/ke for the steps | codes missed |
+| ss_low_hot | sensitivity | 20.785 mV/ke, leakage change 0.016358 %, out_top_margin_v 0.40112 V | sensitivity, leakage and headroom met |
+| ss_low_hot | stability | CSA 81.18 deg, booster 68.624 deg, leak loop 66.412 deg | all three margins met |
+| ss_low_hot | startup | 3.6034 mV at 0 nA, 4.2133 mV at 10 nA | startup met |
+| ss_cold_rc_low | channel | 2 codes correct, 27.666 mV/ke for the steps | codes missed |
+| ss_cold_rc_low | sensitivity | 27.666 mV/ke, leakage change 0.043977 %, out_top_margin_v 0.10978 V | sensitivity, leakage and headroom met |
+| ss_cold_rc_low | stability | CSA 82.737 deg, booster 64.827 deg, leak loop 58.131 deg | all three margins met |
+| ss_cold_rc_low | startup | 1.6191 mV at 0 nA, 1.202 mV at 10 nA | startup met |
+| ff_hot_rc_high | channel | 1 code correct, 16.646 mV/ke for the steps | codes missed |
+| ff_hot_rc_high | sensitivity | 16.646 mV/ke, leakage change 0.20185 %, out_top_margin_v 0.82564 V | sensitivity, leakage and headroom met |
+| ff_hot_rc_high | stability | CSA 80.192 deg, booster 70.945 deg, leak loop 56.764 deg | all three margins met |
+| ff_hot_rc_high | startup | 3.0709 mV at 0 nA, 3.8501 mV at 10 nA | startup met |
 
 The CSA, leak loop and buffer meet their rows at every crossing. The smallest headroom is at ss_cold_rc_low, where
-the low feedback capacitor raises the step on out to 31.211 mV/ke, and the smallest leak-loop margin is at
+the low feedback capacitor raises the step on out to 31.314 mV/ke, and the smallest leak-loop margin is at
 ff_hot_rc_high.
 
 The codes row is missed at three crossings, and the front-end figures at the same crossings are within their rows,
 so the misses lie in the comparators. They stand in the pending list under the codes row.
 
-- ss_low_hot: 1600 e reads 000 after an empty and after a 7000 e cycle, because comparator 1 does not fire.
-- ss_cold_rc_low: 1600 e reads 000 after either cycle, and 3600 e reads 001 after a 7000 e cycle.
-- ff_hot_rc_high: comparators 1 and 2 fire below their thresholds. 800 e reads 011 after an empty cycle and 001
-  after a 7000 e cycle, 1600 e reads 011 after either cycle, and 3600 e reads 111 after either cycle.
+- ss_low_hot: 1600 e reads code 0 after an empty and after a 7000 e cycle, because comparator 1 does not fire.
+- ss_cold_rc_low: 1600 e reads code 0 after either cycle, and 3600 e reads code 1 after a 7000 e cycle.
+- ff_hot_rc_high: every test charge reads code 3 after either cycle, so all three comparators fire below their
+  thresholds, even for 800 e.
 
-The codes are those that the channel bench prints for each case (q3 q2 q1). The misses at ff_hot_rc_high lie in
-the direction of a threshold step that is not complete at the sampling edge, which the high resistor corner gives
-through the 250 kohm threshold resistor and C2. This cause was not probed at that crossing.
+The codes are those that the channel bench prints for each case, with valid asserted and no bubble in every case.
+The misses at ff_hot_rc_high lie in the direction of a threshold step that is not complete at the sampling edge,
+which the high resistor corner gives through the 250 kohm threshold resistor and C2. This cause was not probed at
+that crossing.

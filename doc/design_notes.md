@@ -38,7 +38,10 @@ registered bits about 0.9 uW more for the one hit of the bench. The CSA referenc
 so M_IN runs at 4.05 uA (gm 89 uS against 98 uS) and the channel takes 39.23 uW. ENC at ff_hot rises from 122.1 to
 125.8 e, the channel still reads 4, 2 and 4 codes at tt, ss_cold and ff_hot, and both loop margins at ss_cold hold
 (`signoff sim signoff/bodix.toml power --corner tt`, and the channel, noise and stability benches at the corners
-named).
+named). The slower front end costs elsewhere. Comparator 1's 50 % point at tt moves from 1289 to 1336 e, the
+dispersion at ss_cold from 119.9 to 126.0 e, and the stretch pile-up figure at tt from 1 to 0, because a lone 1200 e
+hit no longer reaches comparator 1 set at 1000 e (pileup bench at tt: 1 with bodix_code and the 0.5 uA reference, 0
+with 0.45 uA; the other figures from `signoff run signoff/bodix.toml --only spec` on the same circuits).
 
 ### CSA layout
 
