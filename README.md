@@ -3,7 +3,8 @@
 BODIX is one channel of a synchronous hybrid-pixel readout chip on SKY130. A charge-sensitive amplifier (CSA)
 integrates the sensor charge on a 6 fF feedback capacitor, a source follower buffers its output, and three
 auto-zeroed single-transistor comparators turn the buffered step into a thermometer code against thresholds of 1200,
-3000 and 6000 e. Three kit flip-flops store the code on the rising clock edge that ends the hit's cycle. The channel
+3000 and 6000 e. The code logic stores the comparator outputs on the rising clock edge that ends the hit's cycle
+and turns them into a 2-bit code. The channel
 is meant for 50 um pixels with a 50 fF sensor, and its headline figure is a threshold dispersion below 90 e rms
 without a per-pixel trim.
 
@@ -17,7 +18,7 @@ capacitor, so the signal and the threshold meet at one gate and the transistor's
                |  filter of out against vbl, M_L supplies the DC current at in |
                v                                                   vbl         |
  sensor --+--> in [ bodix_csa ] out --+----------------------------------------+
-  50 fF   |     regulated cascode,    +--> [ bodix_buffer ] buf --+--> [ bodix_comparator ] x3 --> hit1..3 --> [ dfrtp_1 ] x3 --> q1..q3
+  50 fF   |     regulated cascode,    +--> [ bodix_buffer ] buf --+--> [ bodix_comparator ] x3 --> hit1..3 --> [ bodix_code ] --> code[1:0], valid, bubble
           |     Cf and a discharge         low-Vt follower        |      C1 from buf, C2 from th1..th3
   charge -+     pair to vbl                                       |      S1, S2 closed while phi is high
                                                         clk --> [ clkbuf, clkinv ] --> clkd, phib, phi
@@ -31,8 +32,8 @@ capacitor, so the signal and the threshold meet at one gate and the transistor's
 | bodix_leak | xschem/bodix_leak.sch | vbl reference from ib_leak, a nanoampere transconductor into a 300 fF filter node, M_L that supplies the DC current at in, a 2 nA sink that keeps M_L unidirectional, and a cascode that keeps the loop from relaxing at power-up |
 | bodix_buffer | xschem/bodix_buffer.sch | Low-Vt NMOS follower in its own p-well at 2 uA, driving the three C1 plates |
 | bodix_comparator | xschem/bodix_comparator.sch | C1 and C2 (30 fF each) with a 250 kohm poly resistor that delays the threshold step, an auto-zeroed single-transistor first stage whose NMOS diode gives a finite gain, an auto-zeroed PMOS second stage, a clocked first inverter and an output inverter |
-| bodix_channel | spice/bodix_channel.spice | The leaf cells, the kit clock drivers for phi and phib, three sky130_fd_sc_hd__dfrtp_1, and estimated wire loads |
-| bodix_code | rtl/bodix_code.sv | SystemVerilog code logic: the three comparator outputs registered, decoded to a 2-bit code with a valid and a bubble flag |
+| bodix_channel | spice/bodix_channel.spice | The leaf cells, the kit clock drivers for phi and phib, the synthesised bodix_code, and estimated wire loads |
+| bodix_code | rtl/bodix_code.sv | SystemVerilog code logic: the three comparator outputs registered, decoded to a 2-bit code with a valid and a bubble flag. Its gate-level netlist of kit cells (`make code-netlist`, Yosys and flow/spice_netlist.py) is part of the channel |
 
 The four leaf schematics are the sources. They are drawn in xschem as circuit diagrams, with the reason for each size
 beside its device, and `make netlists` writes their netlists into `build/`.
@@ -44,14 +45,15 @@ beside its device, and `make netlists` writes their netlists into `build/`.
 | in | inout | CSA input, sensor and charge injection |
 | clk | input | 40 MHz clock, high is auto-zero |
 | th1, th2, th3 | input | threshold lines, 0.9 V high, stepping down by V_step while clk is low |
-| rst_n | input | register reset, active low |
-| q1, q2, q3 | output | thermometer code, q1 for 1200 e |
+| rst_n | input | code logic reset, active low |
+| code1, code0 | output | code[1:0], the number of comparators that fired |
+| valid, bubble | output | the code logic's flags |
 | ib_csa, ib_fb | inout | bias currents drawn out of PMOS diodes: 0.45 uA and 1 nA |
 | ib_leak, ib_sf | inout | bias currents pushed into NMOS diodes: 2 nA and 0.25 uA |
 | ib_cmp1 | inout | 0.3 uA drawn out of the three comparators' PMOS diodes |
 | ib_cmp2 | inout | 0.3 uA pushed into the three comparators' NMOS diodes |
 | vdda, vssa | supply | analog supply, 1.6 to 1.9 V |
-| vddd, vssd | supply | supply of the clock drivers and registers |
+| vddd, vssd | supply | supply of the clock drivers and the code logic |
 
 Each corner's threshold steps are set from the sensitivity that the same bench measures first,
 V_step = Q_thr · S_buf · C1/C2, with C1 = C2. The threshold lines are shared by the matrix, so the dispersion bench
@@ -62,8 +64,10 @@ steps.
 
 bodix_code stores hit[2:0] in three flip-flops on the rising clk edge and decodes code, valid and bubble from the
 stored bits only. A comparator that is still switching at the edge therefore changes one stored bit, and a charge near
-3000 e can only give 001 or 011, never 00 or 11 on the code. Every register has an asynchronous active-low reset. Its
-gate-level netlist does not replace the channel's three flip-flops yet.
+3000 e can only give 001 or 011, never 00 or 11 on the code. Every register has an asynchronous active-low reset.
+Yosys maps it onto the kit's typical sky130_fd_sc_hd cells (four dfrtp_1, two xnor2_1, a maj3_1, an a21oi_1, a nor2_1
+and a conb_1), and flow/spice_netlist.py writes that netlist as the SPICE subcircuit that the channel instantiates in
+place of its former three flip-flops, so every channel bench reads code[1:0].
 
 | Port | Direction | Description |
 |---|---|---|
@@ -104,24 +108,24 @@ in `signoff/pending` with their reason.
 |---|---|---|---|---|---|---|
 | function_typical | at least 4 codes | 4 codes | tt | schematic | channel | met |
 | codes | at least 4 codes | 2 codes | ss_cold | schematic | channel | missed, pending |
-| sensitivity | at least 8 mV/ke | 18.757 mV/ke | ss_cold | schematic | sensitivity | met |
-| enc | at most 150 e | 122.09 e | ff_hot | schematic | noise | met |
-| dispersion | at most 90 e | 119.93 e | ss_cold, sigma of 30 samples | schematic | dispersion | missed, pending |
-| leakage | at most 10 % | 0.31893 % | ff_hot | schematic | sensitivity | met |
-| csa_phase_margin | at least 55 deg | 80.842 deg | tt | schematic | stability | met |
-| power | at most 40 uW | 38.503 uW | tt | schematic | power | met |
-| booster_phase_margin | at least 45 deg | 67.43 deg | ff_hot | schematic | stability | met |
-| leak_phase_margin | at least 45 deg | 51.477 deg | ss_cold | schematic | stability | met |
-| startup | at most 10 mV | 3.8199 mV | ff_hot | schematic | startup | met |
-| model_agreement | at most 100 e | 121.88 e | tt | model against schematic | model | missed, pending |
+| sensitivity | at least 8 mV/ke | 18.531 mV/ke | ss_cold | schematic | sensitivity | met |
+| enc | at most 150 e | 125.80 e | ff_hot | schematic | noise | met |
+| dispersion | at most 90 e | 125.99 e | ss_cold, sigma of 30 samples | schematic | dispersion | missed, pending |
+| leakage | at most 10 % | 0.36137 % | ff_hot | schematic | sensitivity | met |
+| csa_phase_margin | at least 55 deg | 80.825 deg | tt | schematic | stability | met |
+| power | at most 40 uW | 39.229 uW | tt | schematic | power | met |
+| booster_phase_margin | at least 45 deg | 67.6 deg | ff_hot | schematic | stability | met |
+| leak_phase_margin | at least 45 deg | 51.468 deg | ss_cold | schematic | stability | met |
+| startup | at most 10 mV | 3.8198 mV | ff_hot | schematic | startup | met |
+| model_agreement | at most 100 e | 93.75 e | tt | model against schematic | model | met |
 | logic_failures | at most 0 failures | 0 failures | none | RTL in Icarus | logic | met |
 | logic_checks | at least 100 checks | 344 checks | none | RTL in Icarus | logic | met |
 | flow_setup | at least 0 ns | 17.23 ns | slow and fast | routed code logic | flow | met |
 | flow_hold | at least 0 ns | 4.3 ns | slow and fast | routed code logic | flow | met |
 | flow_route | at most 0 violations | 0 violations | | routed code logic | flow | met |
-| pileup (stretch) | at least 1 hit | 0 hits | ss_cold | schematic | pileup | missed, gates nothing |
-| recovery (project row) | at most 10 % | 5.4938 % | tt | schematic | recovery | met |
-| threshold_accuracy (project row) | at most 15 % | no value at ss_cold (34.0 % at tt, 16.0 % at ff_hot) | ss_cold | schematic | thresholds | missed, pending |
+| pileup (stretch) | at least 1 hit | 0 hits | tt, ss_cold and ff_hot | schematic | pileup | missed, gates nothing |
+| recovery (project row) | at most 10 % | 5.5215 % | tt | schematic | recovery | met |
+| threshold_accuracy (project row) | at most 15 % | no value at ss_cold (32.4 % at tt, 17.6 % at ff_hot) | ss_cold | schematic | thresholds | missed, pending |
 
 The two drawn blocks are judged on their extracted netlists in their own configurations.
 
@@ -134,24 +138,30 @@ The three 50 % points of the thresholds bench, after an empty and after a 7000 e
 
 | Corner | Comparator 1 (1200 e) | Comparator 2 (3000 e) | Comparator 3 (6000 e) |
 |---|---|---|---|
-| tt | 1289, 1336 | 2426, 2449 | 4336, 3961 |
+| tt | 1336, 1373 | 2496, 2520 | 4477, 4055 |
 | ss_cold | above 1800 after 7000 e (no value) | not reached | not reached |
-| ff_hot | 1364, 1177 | 3012, 2801 | 5648, 5039 |
+| ff_hot | 1411, 1120 | 3105, 2801 | 5789, 5086 |
 
 At ss_cold the bench stops at comparator 1, which does not fire at 1800 e after a 7000 e cycle.
 
-The channel takes 38.5 uW at tt (power bench). By block (`make power-split`, device currents of the power bench's
-stimulus, run on the previous revision with the wire-load estimates) the CSA takes 9.9 uW, the buffer 3.5 uW, the
-leak loop 0.02 uW and each comparator about 5.5 uW (measured on comparator 1), and the bias sources fed from vdda
-about 1 uW. The clock drivers and registers share vddd (7.8 uW) and are not split.
+The channel takes 39.2 uW at tt (power bench). By block (`make power-split`, device currents of the power bench's
+stimulus) the CSA takes 8.9 uW, the buffer 3.5 uW, the leak loop 0.02 uW and each comparator 5.5 uW (measured on
+comparator 1), and the bias sources fed from vdda about 0.7 uW. The clock drivers and the code logic share vddd
+(9.5 uW). In a hand run of the same deck with bodix_code on a supply of its own, the code logic took 4.3 uW and the
+clock drivers 5.2 uW. The code logic's fourth register and its gates are paid for by a 10 % lower CSA current (Design
+notes, Power with the code logic).
 
 ENC is an estimate from `.noise`: ngspice has no periodic noise analysis, and its devices are silent in transient.
 The CSA and buffer part is the buffer noise weighted by the auto-zero's double sampling 12.5 ns apart
 (4 sin²(πfT)), the kT/C part is the noise on comparator 1's gate integrated with the switches closed, and both are
 referred to the input with the signal per electron measured at the sampling edge in the same deck. The comparator's
-own noise during the decision is not included. At ff_hot the CSA part is 101.7 e and the kT/C part 67.6 e.
+own noise during the decision is not included. At ff_hot the CSA part is 105.4 e and the kT/C part 68.7 e.
 
-ENC and dispersion added in quadrature give 171 e, against the stretch figure of 126 e (a recorded goal that gates
+The noise bench repeats the estimate with the sensor at 25, 100 and 150 fF (figures enc_e_25 to enc_e_150, printed
+only). At tt the ENC is 96.7, 118.3, 170.0 and 225.3 e at 25, 50, 100 and 150 fF (`signoff sim signoff/bodix.toml
+noise --corner tt`).
+
+ENC and dispersion added in quadrature give 178 e, against the stretch figure of 126 e (a recorded goal that gates
 nothing).
 
 The comparator still carries its 250 kohm threshold resistor. Three designs without it were simulated and none kept
@@ -181,7 +191,8 @@ alone already take about 1600 um² against those 1250 um².
 Both pictures are written from the GDS by `make pictures` (layout/picture.py).
 
 Both cells pass DRC in the kit's KLayout and Magic decks and LVS. In scratch configurations that put the extracted
-cells into the channel (`signoff sim CONFIG channel --corner C`), the channel read 2 of 4 codes at tt with the
+cells into the channel (`signoff sim CONFIG channel --corner C`, run before the code logic joined the channel and
+the CSA current was cut), the channel read 2 of 4 codes at tt with the
 extracted comparator and 3 with the extracted CSA, because the wiring adds 4 to 7 fF on the comparator's inner nodes
 and 0.47 fF across C_F. The channel's rows therefore still run on the schematics, and the extracted core stands
 pending with three attempts in doc/design_notes.md (Channel on the extracted core).
@@ -196,51 +207,47 @@ comparator's hit probability is a normal CDF about its 50 % point with the noise
 number of comparators that fire, with the CSA noise common to the three and the kT/C their own.
 
 The `model` bench (`python3 -m model.bench`, a command bench) takes every parameter from block simulations that it
-runs itself at the corner it is given. The figures below come from the model bench in the `signoff run` of `bash .ci/run`
-on a fresh clone of this revision, at tt, on the schematics of the CSA and the comparator without their wire loads.
+runs itself at the corner it is given. The figures below come from `signoff sim signoff/bodix.toml model --corner tt`
+on this revision's schematics (`make model`), on the schematics of the CSA and the comparator without their wire
+loads.
 
 | Block run | Parameters |
 |---|---|
 | CSA, leak loop and buffer, buf loaded by three comparator input networks (C1, C2, R_TH), stimulus of every bench | S_buf from 0 and 3000 e at 38.75 ns, out recorded for 0, 1200, 3000 and 6000 e, `.noise` at buf |
-| Three slices in one deck, each a buffer driven by the recorded out as a PWL source, one comparator, the other two comparators' input networks, a dfrtp_1, phi and phib from the kit clock inverters | 50 % points by bisection (0.5 to 1.5 times the threshold, 7 steps), signal per electron at each gate, `.noise` at each gate with the switches closed |
-| The same deck with the kit's mismatch, seeds 1 to 4 | 50 % points by bisection (0.1 to 2 times the nominal point, 6 steps), sigma about the nominal point |
+| The buffer and the three comparators, each with its threshold line and a dfrtp_1, phi and phib from the kit clock inverters, the buffer driven by the recorded out as a PWL source | 50 % point of each comparator in turn by bisection (0.5 to 1.5 times the threshold, 7 steps), with charge at that comparator's threshold only, and the signal per electron at each gate for 3000 e |
+| The same block with out held at its resting level by a DC source | `.noise` at each gate with the switches closed, for the kT/C term without the CSA's own noise |
+| The comparator block with the kit's mismatch, seeds 1 to 4 | 50 % points by bisection (0.1 to 2 times the nominal point, 6 steps), sigma about the nominal point |
 | The whole channel | the transistors' 50 % points after an empty cycle, in the form of the thresholds bench |
 
 The replayed out is scaled about the empty waveform by the charge, from the recording at each comparator's own
-threshold, and thinned to the points that keep it within 20 uV. The PWL source is an ideal stand-in for the CSA, and the
-other comparators' input networks hold their gates with 1 Gohm instead of a switch, in the model's own block runs
-only. Both are simplifications of the model, not of the channel's benches, and the first is the likely cause of the
-miss at comparator 1 below. The input networks are also drawn there as the former single 3.72 um capacitors and one
-35 um resistor, not as the present units, which differ by less than 0.2 %.
+threshold, and thinned to the points that keep it within 20 uV. The PWL source is an ideal stand-in for the CSA in the
+model's own block runs only. The three comparators sit on one buffer as in the channel, because a comparator behind
+a buffer of its own missed the switch kicks of the other two and came out up to 131 e away (Design notes, Model).
+The front-end run's input networks hold their gates with 1 Gohm instead of a switch. The channel run and the four
+mismatch samples run beside the block runs, three ngspice processes at a time, each on one thread.
 
 | Figure (tt) | Comparator 1 | Comparator 2 | Comparator 3 |
 |---|---|---|---|
-| threshold step | 26.95 mV | 67.36 mV | 134.73 mV |
-| model 50 % point | 1410.9 e | 2472.7 e | 4289.1 e |
-| transistors' 50 % point | 1289.1 e | 2425.8 e | 4335.9 e |
-| offset residue | +210.9 e (4.7 mV at buf) | -527.3 e (-11.8 mV) | -1710.9 e (-38.4 mV) |
-| mismatch sigma, 4 samples | 137.8 e | 131.1 e | 131.1 e |
-| kT/C | 54.3 e | 58.2 e | 55.1 e |
-| noise (CSA and kT/C) | 122.0 e | 123.8 e | 122.4 e |
+| threshold step | 26.42 mV | 66.04 mV | 132.09 mV |
+| model 50 % point | 1335.9 e | 2543.0 e | 4570.3 e |
+| transistors' 50 % point | 1335.9 e | 2496.1 e | 4476.6 e |
+| offset residue | +135.9 e (3.0 mV at buf) | -457.0 e (-10.1 mV) | -1429.7 e (-31.5 mV) |
+| mismatch sigma, 4 samples | 143.9 e | 183.4 e | 127.0 e |
+| kT/C | 55.0 e | 55.0 e | 55.0 e |
+| noise (CSA and kT/C) | 124.5 e | 124.5 e | 124.5 e |
 
-S_buf is 22.45 mV/ke in the front-end run and 22.22 mV/ke in the channel, and the CSA and buffer noise is 109.3 e.
-hit_point_error_e is 121.88 e, so the model_agreement row is missed at comparator 1, while comparators 2 and 3 agree
-within 47 e. The comparator sees out from a stiff source, so the kicks that its own switches and the other
-comparators put on buf reach the CSA through the follower's gate capacitance in the channel but not in the model. An
-earlier run of the model bench, on the schematics that still carried the wire-load estimates, gave 131.25 e at
-comparator 1 (1580 against 1448 e), and a first cut of the block deck, whose input-network loads held their gates
-with a switch that kicked buf by 48 mV, gave 1523 e there. Comparator 1's point thus follows what reaches buf around
-the clock edge. The model is not tuned on the channel's answer. The mismatch sigma rests on four samples and is no
-dispersion figure.
+S_buf is 22.02 mV/ke in the front-end run and 21.74 mV/ke in the channel, and the CSA and buffer noise is 111.7 e.
+hit_point_error_e is 93.75 e, at comparator 3, so the model_agreement row is met. The three gates see the same
+buffer, so their signal per electron and their kT/C come out equal. The model is not tuned on the channel's answer.
+The mismatch sigma rests on four samples and is no dispersion figure.
 
-The bench ran in 5 min 42 s of wall time in that CI run, beside the other benches.
+The bench ran in 5 min 17 s of wall time in that run, with other simulations running beside it.
 
 ### Plots
 
 `make plots` writes three PNGs into doc/ from `model/plots.py` and the parameters that the model bench leaves in
 build/. `make hit-rate` prints the rate figures below from `model/hitrate.py`. `make test-model` runs the model's
-tests. The plots are written by make plots from model/plots.py, and they and the hit-rate figures below come from
-the parameters of the earlier model run on the schematics with the wire-load estimates:
+tests. The plots and the hit-rate figures below come from the parameters of the `make model` run above.
 
 | File | Contents |
 |---|---|
@@ -258,9 +265,9 @@ Hits arrive at random cycles (seed 1). The figures are the model's, not a simula
 |---|---|
 | rate returned by the discharge pair alone, 3000 e hits | 1.04 MHz |
 | largest sustained rate at 3000 e with at most 0.1 % of hits above the range, 200000 cycles | 0.68 MHz |
-| code error rate at 1 % occupancy | 3.0 % of 1020 hits |
-| code error rate at 2 % occupancy | 8.2 % of 2025 hits |
-| code error rate at 5 % occupancy | 26 % of 5004 hits |
+| code error rate at 1 % occupancy | 2.9 % of 1020 hits |
+| code error rate at 2 % occupancy | 8.5 % of 2025 hits |
+| code error rate at 5 % occupancy | 27 % of 5004 hits |
 
 The code error rates are taken over 100000 cycles with hit charges uniform from 0 to 10000 e, and count the hits
 whose code differs from the code of the same hit, with the same noise, in an empty pixel. A hit that arrives while
@@ -309,14 +316,14 @@ through 200 ohm, and each bias line is an ideal current source with 1 pF.
 
 | Bench | Figures | Corners |
 |---|---|---|
-| channel | codes_correct: test charges whose code is right after an empty and after a 7000 e cycle | tt, ss_cold, ff_hot |
+| channel | codes_correct: test charges whose code[1:0] is right, with valid asserted and no bubble, after an empty and after a 7000 e cycle | tt, ss_cold, ff_hot |
 | sensitivity | gain_mv_per_ke at buf for 3000 e at the sampling edge, leak_change_pct, operating levels, out_top_margin_v | all |
-| noise | enc_csa_e, enc_ktc_e, enc_e | all |
+| noise | enc_csa_e, enc_ktc_e, enc_e with the 50 fF sensor, and enc_e_25 to enc_e_150 at 25, 50, 100 and 150 fF | all |
 | stability | csa_pm_deg, booster_pm_deg, leak_pm_deg (Tian's method, worst of 0 and 10 nA) | all |
 | startup | baseline_error_mv, 100 us after a 10 us supply ramp with clk high, the worse of 0 and 10 nA of leakage | all |
 | power | total_uw over eight cycles with one 3600 e hit, from vdda, vddd, clock and threshold sources | tt |
-| dispersion | threshold_e of comparator 1 by bisection, one mismatch sample a run, steps from the nominal sensitivity | ss_cold, 30 samples |
-| thresholds | point1_empty_e to point3_full_e, the 50 % points of the three comparators after an empty and after a 7000 e cycle (bisection from 0.5 to 1.5 times the threshold in 7 steps), and error_pct, the worst distance from the thresholds | all |
+| dispersion | threshold_e of comparator 1 by bisection on a non-zero code, one mismatch sample a run, steps from the nominal sensitivity | ss_cold, 30 samples |
+| thresholds | point1_empty_e to point3_full_e, the 50 % points of the three comparators after an empty and after a 7000 e cycle (bisection from 0.5 to 1.5 times the threshold in 7 steps, comparator k counted as fired when the code is k or more), and error_pct, the worst distance from the thresholds | all |
 | pileup | second_hit_detected | all |
 | recovery | second_hit_change_pct and undershoot_mv: a 1200 e hit 0.5 to 3 us after a 10000 e hit | all |
 | comparator | decisions_correct: comparator 1 for 800 and 1600 e against 1200 e after an empty and after a 7000 e cycle, driven by the sensor, CSA, leak loop and buffer as schematics with the channel's stimulus, with comparators 2 and 3 on buf and a register on out | tt, ss_cold, ff_hot |
@@ -350,7 +357,7 @@ saying that it is a deliberate test bug. The results are those of the CI run of 
 | Fault | Slip | Configuration | Must fail | Result |
 |---|---|---|---|---|
 | missing_booster_cap | C_BST left out of the CSA schematic | bodix | booster_phase_margin | caught |
-| feedback_cap_size | C_F drawn at 3.16 by 3.16 um, about four times its value | bodix | sensitivity (and the model's gain falls from 22 to 6.5 mV/ke) | caught |
+| feedback_cap_size | C_F drawn at 3.16 by 3.16 um, about four times its value | bodix | sensitivity (and the model's gain falls from 22.0 to 6.45 mV/ke) | caught |
 | bubble_ignores_101 | the bubble flag compares the wrong bits, so a stored 101 is not flagged | bodix | logic_failures | caught |
 | zero_threshold_step | comparator 1's threshold step set to zero | bodix | dispersion | pending, because the dispersion row fails without it |
 | c2_one_unit_short | C2 drawn one unit short of C1 in the comparator layout | bodix_comparator | lvs | caught |
@@ -360,7 +367,8 @@ The zero_threshold_step fault reruns the 30-sample dispersion bench and takes mo
 ### Run times
 
 Measured on this machine with `signoff sim ... --corner tt` (wall time, one ngspice thread a run, other simulations
-running beside it). Loading the kit's models takes about 1.1 s of each run.
+running beside it). Loading the kit's models takes about 1.1 s of each run. The noise and model benches were timed on
+this revision, and the other single benches on the revision before the code logic joined the channel.
 
 | Run | Wall time |
 |---|---|
@@ -368,7 +376,7 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | one two-cycle transient of the channel (41 ns), as the benches run it | 3.7 s |
 | channel bench (10 runs) | 32 s |
 | sensitivity bench | 16 s |
-| noise bench | 10 s |
+| noise bench (four sensor capacitances) | 58 s |
 | stability bench | 5 s |
 | startup bench | 3 s |
 | power bench | 21 s |
@@ -376,7 +384,7 @@ running beside it). Loading the kit's models takes about 1.1 s of each run.
 | recovery bench | 25 s |
 | comparator bench on the extracted netlist (6 runs), three corners in the CI run | 24 s |
 | thresholds bench (56 runs) | 2 min 55 s |
-| model bench | 3 min 48 s |
+| model bench (up to three ngspice runs at once) | 5 min 17 s |
 | dispersion bench, one sample at ss_cold (`--samples 0`) | 40 s |
 | dispersion bench, 30 samples at ss_cold on 8 cores | 3 min 53 s |
 | `make -j2 crossings` (16 runs, two at once) | 1 min 49 s |

@@ -3,12 +3,13 @@
 BODIX is a synchronous 2-bit readout channel for one 50 um pixel of a hybrid pixel detector, built on SKY130 at
 1.8 V. A charge-sensitive amplifier (CSA) integrates the sensor charge on a 6 fF feedback capacitor, a source follower
 buffers its output, and three auto-zeroed single-transistor comparators compare the buffered step with thresholds of
-1200, 3000 and 6000 e. Three flip-flops store the thermometer code on the rising clock edge that ends the hit's cycle.
+1200, 3000 and 6000 e. The code logic stores the three comparator outputs on the rising clock edge that ends the
+hit's cycle and gives a 2-bit code with a valid and a bubble flag.
 The thresholds need no per-pixel trim, because each comparator stores its own switching point during the auto-zero.
 
 ```
  sensor --+--> in [ CSA ] out --+--------------------------- [ leak loop ] --> in
-  50 fF   |                     +--> [ buffer ] buf --+--> [ comparator ] x3 --> hit1..3 --> [ register ] x3 --> q1..q3
+  50 fF   |                     +--> [ buffer ] buf --+--> [ comparator ] x3 --> hit1..3 --> [ code logic ] --> code[1:0], valid, bubble
   charge -+                                           |      C1 from buf, C2 from th1..th3
                                            clk --> [ clock drivers ] --> phi, phib, clkd
 ```
@@ -20,7 +21,8 @@ comparator close. The gate of its input transistor then settles where that trans
 C1 stores the difference between the buffer's baseline and that switching point. When clk falls, the switches open
 and each threshold line steps down by V_step = Q_thr · S_buf · C1/C2 (C1 = C2), so the gate moves by the signal less
 the threshold. A hit arriving in the low phase switches every comparator whose threshold it exceeds, and the
-registers store the code at the next rising edge of clk, in the same cycle as the hit.
+code logic stores the comparator outputs at the next rising edge of clk, in the same cycle as the hit, and decodes
+the code from the stored bits only.
 
 The CSA is not reset. A differential pair compares out with the baseline reference vbl and discharges Cf at a constant
 0.5 nA after a hit, so a 7000 e hit returns in about 2 us. The leakage loop filters out against vbl and supplies the
@@ -31,12 +33,14 @@ sensor's DC current at in, from 0 to 10 nA.
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | in | inout | CSA input, about 0.62 V at tt | sensor and charge injection |
-| clk | input | 0 to vddd, 40 MHz, high is auto-zero | registers store on the rising edge |
+| clk | input | 0 to vddd, 40 MHz, high is auto-zero | the code logic stores on the rising edge |
 | th1, th2, th3 | input | 0.9 V high, stepping down by V_step from 1.0 ns after clk falls to 1.0 ns after it rises | thresholds of 1200, 3000 and 6000 e, shared by the matrix |
-| rst_n | input | 0 to vddd, active low | register reset |
-| q1, q2, q3 | output | 0 to vddd | thermometer code, q1 for 1200 e |
+| rst_n | input | 0 to vddd, active low | asynchronous reset of the code logic |
+| code1, code0 | output | 0 to vddd | code[1:0], the number of comparators that fired, valid 1.75 ns after the rising edge in every bench |
+| valid | output | 0 to vddd | 0 in reset, 1 from the first rising edge after reset is released |
+| bubble | output | 0 to vddd | 1 when a comparator fired above one that did not |
 | vdda, vssa | supply | 1.6 to 1.9 V | analog supply |
-| vddd, vssd | supply | 1.6 to 1.9 V | clock drivers and registers |
+| vddd, vssd | supply | 1.6 to 1.9 V | clock drivers and code logic |
 
 The test charges arrive 2.0 ns after clk falls as a 1 ns current pulse, and the threshold lines are driven through
 2 kohm with 0.5 ns edges. The clock is driven through 200 ohm with 0.5 ns edges.
@@ -64,16 +68,16 @@ greatest of the three corners.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Bench |
 |---|---|---|---|---|---|
-| charge sensitivity at buf | 18.76 mV/ke (ss_cold) | 22.22 mV/ke | 25.10 mV/ke (ff_hot) | at least 8 mV/ke | sensitivity |
-| sensitivity change with 10 nA of leakage | 0.012 % (tt) | 0.012 % | 0.319 % (ff_hot) | at most 10 % | sensitivity |
-| ENC with 50 fF, estimate from .noise | 111.2 e (ss_cold) | 116.0 e | 122.1 e (ff_hot) | at most 150 e | noise |
-| CSA phase margin with 50 fF | 80.8 deg (tt) | 80.8 deg | 81.8 deg (ff_hot) | at least 55 deg | stability |
-| booster phase margin | 67.4 deg (ff_hot) | 67.6 deg | 68.8 deg (ss_cold) | at least 45 deg | stability |
+| charge sensitivity at buf | 18.53 mV/ke (ss_cold) | 21.74 mV/ke | 24.21 mV/ke (ff_hot) | at least 8 mV/ke | sensitivity |
+| sensitivity change with 10 nA of leakage | 0.012 % (tt) | 0.012 % | 0.361 % (ff_hot) | at most 10 % | sensitivity |
+| ENC with 50 fF, estimate from .noise | 112.5 e (ss_cold) | 118.3 e | 125.8 e (ff_hot) | at most 150 e | noise |
+| CSA phase margin with 50 fF | 80.8 deg (tt) | 80.8 deg | 81.9 deg (ff_hot) | at least 55 deg | stability |
+| booster phase margin | 67.6 deg (ff_hot) | 67.8 deg | 69.0 deg (ss_cold) | at least 45 deg | stability |
 | leakage-loop phase margin, worst of 0 and 10 nA | 51.5 deg (ss_cold) | 61.9 deg | 62.4 deg (ff_hot) | at least 45 deg | stability |
-| baseline error 100 us after power-up | 1.8 mV (ss_cold) | 3.0 mV | 3.8 mV (ff_hot) | at most 10 mV | startup |
+| baseline error 100 us after power-up | 1.9 mV (ss_cold) | 3.0 mV | 3.8 mV (ff_hot) | at most 10 mV | startup |
 | step change 0.5 to 3 us after a 10000 e hit | 4.5 % (ff_hot) | 5.5 % | 5.5 % (tt) | at most 10 % | recovery |
 | correct codes of the four test charges | 2 (ss_cold) | 4 | 4 (ff_hot) | 4 at every corner | channel |
-| power per channel, clock included | | 38.50 uW | | at most 40 uW | power |
+| power per channel, clock included | | 39.23 uW | | at most 40 uW | power |
 
 The extracted CSA alone, with its loads as schematics, has a phase margin of 83.85 deg at worst (ss_cold, bodix_csa
 configuration). The extracted comparator alone makes 2 of its 4 decisions at every corner (bodix_comparator
@@ -87,40 +91,57 @@ The 50 % points of the three comparators, by bisection in the whole channel afte
 
 | Corner | Comparator 1 (1200 e) | Comparator 2 (3000 e) | Comparator 3 (6000 e) |
 |---|---|---|---|
-| tt | 1289, 1336 | 2426, 2449 | 4336, 3961 |
+| tt | 1336, 1373 | 2496, 2520 | 4477, 4055 |
 | ss_cold | above 1800 after 7000 e | not reached | not reached |
-| ff_hot | 1364, 1177 | 3012, 2801 | 5648, 5039 |
+| ff_hot | 1411, 1120 | 3105, 2801 | 5789, 5086 |
 
-The worst distance from a threshold is 34.0 % at tt, against the 15 % that the channel aims at. Comparator 3 switches
+A comparator counts as fired when the code is at least its number. The worst distance from a threshold is 32.4 % at
+tt (17.6 % at ff_hot), against the 15 % that the channel aims at. Comparator 3 switches
 low because the 250 kohm resistor in its threshold path has delivered only part of the step by the sampling edge,
 and comparator 1 switches high because the comparator decides on a signal that is still rising.
 
-The threshold dispersion at 1200 e, input-referred, without trim, is 119.9 e rms over 30 mismatch samples at
-ss_cold (dispersion bench), against 90 e. The ENC at the same corner is 111.2 e, and ENC and dispersion together
-give 171 e in quadrature at the worst corners. ENC against sensor capacitance has not been simulated.
+The threshold dispersion at 1200 e, input-referred, without trim, is 126.0 e rms over 30 mismatch samples at
+ss_cold (dispersion bench), against 90 e. The ENC at the same corner is 112.5 e, and ENC and dispersion together
+give 178 e in quadrature at the worst corners.
+
+## Noise against sensor capacitance
+
+The noise bench repeats its estimate with other sensor capacitances (schematic, `signoff sim signoff/bodix.toml
+noise --corner tt`):
+
+| Sensor | ENC at tt |
+|---|---|
+| 25 fF | 96.7 e |
+| 50 fF | 118.3 e |
+| 100 fF | 170.0 e |
+| 150 fF | 225.3 e |
+
+Above 50 fF the ENC rises by about 1.1 e for each further femtofarad of sensor.
 
 ## Power
 
-The channel takes 38.5 uW at tt (power bench, eight cycles with one 3600 e hit, from every supply, bias and clock
-source). A split by block from the device currents of the same stimulus (`make power-split`, run on the previous
-revision with the wire-load estimates) gives:
+The channel takes 39.2 uW at tt (power bench, eight cycles with one 3600 e hit, from every supply, bias and clock
+source). A split by block from the device currents of the same stimulus (`make power-split`) gives:
 
 | Block | Power |
 |---|---|
-| CSA | 9.9 uW |
+| CSA | 8.9 uW |
 | buffer | 3.5 uW |
 | leakage loop | 0.02 uW |
-| each comparator | about 5.5 uW |
-| bias sources from vdda | about 1 uW |
-| clock drivers and registers, vddd | 7.8 uW |
+| each comparator | 5.5 uW |
+| bias sources from vdda | about 0.7 uW |
+| clock drivers and code logic, vddd | 9.5 uW |
+
+A hand run of the same deck with the code logic on a supply of its own put 4.3 uW in the code logic and 5.2 uW in the
+clock drivers.
 
 ## Model curves
 
 The Python model in model/ gives the hit probability of each comparator against charge and the code against
-charge. Its parameters come from block simulations that its own bench runs. At tt its 50 % points lie 121.9 e from
-the transistors' at comparator 1 (1410.9 against 1289.1 e) and within 47 e at the other two, against the 100 e that
-the specification allows. The plots below are model figures, written by `make plots` from the parameters of an
-earlier model run on the schematics with the wire-load estimates.
+charge. Its parameters come from block simulations that its own bench runs. At tt its 50 % points lie within
+93.75 e of the transistors' (1335.9, 2543.0 and 4570.3 e against 1335.9, 2496.1 and 4476.6 e), against the 100 e
+that the specification allows. The plots below are model figures, written by `make plots` from the parameters of
+`make model` on this revision's schematics.
 
 ![s-curves](model_scurves.png)
 
@@ -137,9 +158,9 @@ its 10 nA range, and an output range of 13440 e above the baseline:
 |---|---|
 | rate returned by the discharge alone, 3000 e hits | 1.04 MHz |
 | largest sustained rate at 3000 e, at most 0.1 % of hits above the range | 0.68 MHz |
-| code error rate at 1 % occupancy | 3.0 % |
-| code error rate at 2 % occupancy | 8.2 % |
-| code error rate at 5 % occupancy | 26 % |
+| code error rate at 1 % occupancy | 2.9 % |
+| code error rate at 2 % occupancy | 8.5 % |
+| code error rate at 5 % occupancy | 27 % |
 
 The error rates are taken over 100000 cycles with hit charges uniform from 0 to 10000 e. A 10000 e hit takes 3.2 us
 to drain, so nearly all errors come from charge piled up past the range.
@@ -161,14 +182,15 @@ drawn.
 
 ## Open items
 
-The channel is not released. These figures are still missed or parts not yet built:
+The channel is not released. These figures are still missed:
 
 - At ss_cold the channel reads 2 of the 4 test charges correctly. Comparator 1 misses 1600 e after a 7000 e cycle,
   and comparator 3 fires for 3600 e.
-- The threshold dispersion is 119.9 e rms against 90 e, and the thresholds lie up to 34 % from their values.
+- The threshold dispersion is 126.0 e rms against 90 e, and the thresholds lie up to 32.4 % from their values.
 - On its extracted layout the comparator makes 2 of its 4 decisions, and the channel on the extracted cells loses
   codes at tt, so the channel is characterised on its schematics.
-- The model's 50 % point for comparator 1 lies 121.9 e from the transistors', against 100 e.
-- The synthesised code logic does not yet replace the channel's three flip-flops.
+- At three of the four crossings of the supply, temperature and passive ranges the channel reads 3, 2 and 1 of its
+  4 codes (doc/crossings.md).
 - The planted fault on the dispersion bench cannot be judged while the dispersion row fails.
-- The 1200 e hit in the cycle after a 10000 e hit is missed at ss_cold (a stretch figure).
+- The 1200 e hit in the cycle after a 10000 e hit is missed at every corner (a stretch figure), and a lone 1200 e hit
+  is missed too with comparator 1 set at 1000 e.
