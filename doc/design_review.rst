@@ -280,3 +280,12 @@ their state in this design.
      - Open. The channel keeps the schematics of both cells, and the extracted core stands pending with three
        attempts in the design notes.
      - comparator bench on the extracted comparator; channel bench in scratch configurations
+   * - 23
+     - The power budget of the plan adds about 2 uW for bodix_code to a channel of 38.6 uW, which exceeds the
+       40 uW row. With the synthesised bodix_code in place of the three flip-flops the channel took 40.21 uW at
+       tt, 0.82 uW of it in the fourth register alone.
+     - serious
+     - Fixed. The CSA reference is 0.45 uA (M_IN at 4.05 uA), which gives 39.23 uW. ENC at ff_hot rises to
+       125.8 e, the dispersion to 126.0 e, and the stretch pile-up figure at tt drops to 0 (design notes, Power
+       with the code logic).
+     - power bench; noise, dispersion and pileup benches
