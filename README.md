@@ -322,7 +322,7 @@ through 200 ohm, and each bias line is an ideal current source with 1 pF.
 | stability | csa_pm_deg, booster_pm_deg, leak_pm_deg (Tian's method, worst of 0 and 10 nA) | all |
 | startup | baseline_error_mv, 100 us after a 10 us supply ramp with clk high, the worse of 0 and 10 nA of leakage | all |
 | power | total_uw over eight cycles with one 3600 e hit, from vdda, vddd, clock and threshold sources | tt |
-| dispersion | threshold_e of comparator 1 by bisection on a non-zero code, one mismatch sample a run, steps from the nominal sensitivity | ss_cold, 30 samples |
+| dispersion | threshold_e of comparator 1 by bisection from 200 to 2200 e in 8 steps on a non-zero code, one mismatch sample a run, steps from the nominal sensitivity | ss_cold, 30 samples |
 | thresholds | point1_empty_e to point3_full_e, the 50 % points of the three comparators after an empty and after a 7000 e cycle (bisection from 0.5 to 1.5 times the threshold in 7 steps, comparator k counted as fired when the code is k or more), and error_pct, the worst distance from the thresholds | all |
 | pileup | second_hit_detected | all |
 | recovery | second_hit_change_pct and undershoot_mv: a 1200 e hit 0.5 to 3 us after a 10000 e hit | all |
@@ -367,8 +367,9 @@ The zero_threshold_step fault reruns the 30-sample dispersion bench and takes mo
 ### Run times
 
 Measured on this machine with `signoff sim ... --corner tt` (wall time, one ngspice thread a run, other simulations
-running beside it). Loading the kit's models takes about 1.1 s of each run. The noise and model benches were timed on
-this revision, and the other single benches on the revision before the code logic joined the channel.
+running beside it). Loading the kit's models takes about 1.1 s of each run. The noise and model benches and the two
+dispersion samples were timed on this revision, and the other runs on the revision before the code logic joined the
+channel, except the CI run.
 
 | Run | Wall time |
 |---|---|
@@ -385,7 +386,7 @@ this revision, and the other single benches on the revision before the code logi
 | comparator bench on the extracted netlist (6 runs), three corners in the CI run | 24 s |
 | thresholds bench (56 runs) | 2 min 55 s |
 | model bench (up to three ngspice runs at once) | 5 min 17 s |
-| dispersion bench, one sample at ss_cold (`--samples 0`) | 40 s |
+| dispersion bench, two samples at ss_cold two at once (`--samples 2 -j 2`) | 58 s |
 | dispersion bench, 30 samples at ss_cold on 8 cores | 3 min 53 s |
 | `make -j2 crossings` (16 runs, two at once) | 1 min 49 s |
 | logic bench | 0.6 s |

@@ -409,6 +409,15 @@ because the met5 straps had no room. A 40 by 40 um core in a 50 by 50 um die rou
 same gate voltage in each, `signoff sim signoff/bodix.toml dispersion --corner ss_cold --samples 2`). The dispersion
 bench copies the setting into a plain vector before the first reset.
 
+**CI time with the code logic.** With bodix_code in the channel, `bash .ci/run` in a fresh clone took 32 min 45 s,
+1166 s of it in the zero_threshold_step fault, whose 30 dispersion samples `signoff` runs two at a time. A sample
+now takes 10 transients instead of 14. The nominal sensitivity comes from one run, with the empty first cycle's
+sampling edge as the baseline (1.2 uV from the second cycle's empty baseline at ss_cold, 18.5312 against 18.5308
+mV/ke), the repeat check reuses the first midpoint, a bracket end is simulated only when the bisection never moved
+it, and the bisection stops at 7.8 e instead of 3.9 e. Two samples at ss_cold took 58 s instead of 86 s and gave
+1297.7 and 1305.5 e against 1295.7 and 1303.5 e (`signoff sim signoff/bodix.toml dispersion --corner ss_cold
+--samples 2 -j 2`).
+
 **Mismatch seed.** The corner header carries its own `.option seed=1`, and a later seed option is ignored, so every
 block-level mismatch sample drew the same devices until the header's seed line was removed.
 
