@@ -110,7 +110,7 @@ in `signoff/pending` with their reason.
 | codes | at least 4 codes | 2 codes | ss_cold | schematic | channel | missed, pending |
 | sensitivity | at least 8 mV/ke | 18.531 mV/ke | ss_cold | schematic | sensitivity | met |
 | enc | at most 150 e | 125.80 e | ff_hot | schematic | noise | met |
-| dispersion | at most 90 e | 125.99 e | ss_cold, sigma of 30 samples | schematic | dispersion | missed, pending |
+| dispersion | at most 90 e | 125.83 e | ss_cold, sigma of 30 samples | schematic | dispersion | missed, pending |
 | leakage | at most 10 % | 0.36137 % | ff_hot | schematic | sensitivity | met |
 | csa_phase_margin | at least 55 deg | 80.825 deg | tt | schematic | stability | met |
 | power | at most 40 uW | 39.229 uW | tt | schematic | power | met |
@@ -391,7 +391,7 @@ channel, except the CI run.
 | `make -j2 crossings` (16 runs, two at once) | 1 min 49 s |
 | logic bench | 0.6 s |
 | flow bench, synthesis to final report | 57 s |
-| `bash .ci/run` in a fresh clone with an empty HOME (three configurations, five planted faults) | 25 min 24 s, of which the faults of the channel take 14 min 25 s |
+| `bash .ci/run` in a fresh clone with an empty HOME (three configurations, five planted faults) | 26 min 35 s, of which the faults of the channel take 13 min 42 s |
 
 ## Layout of the repository
 

@@ -100,7 +100,7 @@ tt (17.6 % at ff_hot), against the 15 % that the channel aims at. Comparator 3 s
 low because the 250 kohm resistor in its threshold path has delivered only part of the step by the sampling edge,
 and comparator 1 switches high because the comparator decides on a signal that is still rising.
 
-The threshold dispersion at 1200 e, input-referred, without trim, is 126.0 e rms over 30 mismatch samples at
+The threshold dispersion at 1200 e, input-referred, without trim, is 125.8 e rms over 30 mismatch samples at
 ss_cold (dispersion bench), against 90 e. The ENC at the same corner is 112.5 e, and ENC and dispersion together
 give 178 e in quadrature at the worst corners.
 
@@ -186,7 +186,7 @@ The channel is not released. These figures are still missed:
 
 - At ss_cold the channel reads 2 of the 4 test charges correctly. Comparator 1 misses 1600 e after a 7000 e cycle,
   and comparator 3 fires for 3600 e.
-- The threshold dispersion is 126.0 e rms against 90 e, and the thresholds lie up to 32.4 % from their values.
+- The threshold dispersion is 125.8 e rms against 90 e, and the thresholds lie up to 32.4 % from their values.
 - On its extracted layout the comparator makes 2 of its 4 decisions, and the channel on the extracted cells loses
   codes at tt, so the channel is characterised on its schematics.
 - At three of the four crossings of the supply, temperature and passive ranges the channel reads 3, 2 and 1 of its
