@@ -62,7 +62,7 @@ while k lt 3
   meas tran code0level find v(code0) at=40.5n
   let hitlevel = code1level + code0level
   let bit1 = hitlevel gt level/2
-  echo $&qnow e after $&qbefore e: comparator 1 reads $&bit1
+  echo $&qnow e after $&qbefore e: code above 0 reads $&bit1
   if bit1 eq wanted[k]
     let passed = passed + 1
   end

@@ -171,16 +171,16 @@ def comparator_search(steps_v, low_e, high_e, bisections, with_gain):
     lines = ["save q1 q2 q3 vddd xcmp1.g xcmp2.g xcmp3.g",
              "* results kept across runs live in the constant plot",
              "let low = 0", "let high = 0", "let middle = 0", "let scale = 0", "let bisection = 0"]
-    lines += [f"let gate_per_e{k} = 0" for k in (1, 2, 3)]
+    lines += [f"let {name}{k} = 0" for name in ("gate_zero", "gate_per_e") for k in (1, 2, 3)]
     if with_gain:
         lines += ["* signal at each gate for 3000 e, no threshold step"]
         lines += transient((0, 0, 0))
         lines += [f"meas tran gate_empty{k} find v(xcmp{k}.g) at={EDGE}" for k in (1, 2, 3)]
-        lines += [f"let gate_per_e{k} = gate_empty{k}" for k in (1, 2, 3)]
+        lines += [f"let gate_zero{k} = gate_empty{k}" for k in (1, 2, 3)]
         lines += transient((0, 1, 0))
         for k in (1, 2, 3):
             lines += [f"meas tran gate_full{k} find v(xcmp{k}.g) at={EDGE}",
-                      f"let gate_per_e{k} = (gate_full{k} - gate_per_e{k})/{THRESHOLDS_E[1]:g}",
+                      f"let gate_per_e{k} = (gate_full{k} - gate_zero{k})/{THRESHOLDS_E[1]:g}",
                       f"echo gate_per_e{k} = $&gate_per_e{k}"]
     lines += [f"alterparam vstep{k} = {steps_v[k - 1]:.6e}" for k in (1, 2, 3)]
 
