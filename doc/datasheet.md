@@ -36,7 +36,7 @@ sensor's DC current at in, from 0 to 10 nA.
 | clk | input | 0 to vddd, 40 MHz, high is auto-zero | the code logic stores on the rising edge |
 | th1, th2, th3 | input | 0.9 V high, stepping down by V_step from 1.0 ns after clk falls to 1.0 ns after it rises | thresholds of 1200, 3000 and 6000 e, shared by the matrix |
 | rst_n | input | 0 to vddd, active low | asynchronous reset of the code logic |
-| code1, code0 | output | 0 to vddd | code[1:0], the number of comparators that fired, valid 1.75 ns after the rising edge in every bench |
+| code1, code0 | output | 0 to vddd | code[1:0], the number of comparators that fired, read 1.75 ns after the rising edge by every bench |
 | valid | output | 0 to vddd | 0 in reset, 1 from the first rising edge after reset is released |
 | bubble | output | 0 to vddd | 1 when a comparator fired above one that did not |
 | vdda, vssa | supply | 1.6 to 1.9 V | analog supply |

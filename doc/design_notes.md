@@ -418,6 +418,10 @@ it, and the bisection stops at 7.8 e instead of 3.9 e. Two samples at ss_cold to
 1297.7 and 1305.5 e against 1295.7 and 1303.5 e (`signoff sim signoff/bodix.toml dispersion --corner ss_cold
 --samples 2 -j 2`).
 
+**Sensor capacitance in a loop.** The first noise bench with a sensor sweep stopped with a syntax error, because
+`alterparam sensor_cap = ${cap}f` is not substituted, and `echo enc_${cap}ff_e` printed the name unsubstituted. The
+capacitance is now computed into a vector before alterparam, and each figure is printed as enc_e_25 to enc_e_150.
+
 **Mismatch seed.** The corner header carries its own `.option seed=1`, and a later seed option is ignored, so every
 block-level mismatch sample drew the same devices until the header's seed line was removed.
 
