@@ -289,3 +289,9 @@ their state in this design.
        125.8 e, the dispersion to 126.0 e, and the stretch pile-up figure at tt drops to 0 (design notes, Power
        with the code logic).
      - power bench; noise, dispersion and pileup benches
+   * - 24
+     - Seven bisection steps left each 50 % point at 6000 e known to 23 e, so the model's 94 e distance lay
+       anywhere from 47 to 141 e.
+     - serious
+     - Fixed. Brackets of at most 3 e.
+     - model bench

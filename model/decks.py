@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -166,11 +167,41 @@ def transient(scales):
     return lines + ["reset", "tran 20p 41n"]
 
 
-def comparator_search(steps_v, low_e, high_e, bisections, with_gain):
+def halvings(low, high, bracket):
+    """bisection steps that narrow [low, high] to at most bracket"""
+    if not (bracket > 0 and low < high):
+        raise ValueError(f"no bisection from {low} to {high} down to {bracket}")
+    return max(0, math.ceil(math.log2((high - low) / bracket)))
+
+
+def bisection(name, low, high, steps, run, fired):
+    """search for the charge at which `fired` turns true, between a low end that must not fire and a
+    high end that must, and print the middle and the width of the last bracket. run(charge) gives the
+    lines that simulate at the charge held in that vector"""
+    lines = [f"let low = {low:.6g}", f"let high = {high:.6g}"]
+    lines += run("low")
+    lines += [f"if {fired}\n  echo search failed: {name} fires at $&low e\n  quit 2\nend"]
+    lines += run("high")
+    lines += [f"if ({fired}) eq 0\n  echo search failed: {name} does not fire at $&high e\n  quit 2\nend"]
+    lines += ["let bisection = 0", f"while bisection lt {steps}",
+              "  let middle = (low + high)/2"]
+    lines += ["  " + line for line in run("middle")]
+    lines += [f"  if {fired}\n    let high = middle\n  else\n    let low = middle\n  end",
+              "  let bisection = bisection + 1", "end",
+              "let point = (low + high)/2", f"echo {name}_e = $&point",
+              "let bracket = high - low", f"echo {name}_bracket_e = $&bracket"]
+    return lines
+
+
+SEARCH_VECTORS = ["let low = 0", "let high = 0", "let middle = 0", "let point = 0", "let bracket = 0",
+                  "let bisection = 0"]
+
+
+def comparator_search(steps_v, low_e, high_e, halvings_each, with_gain):
     """bisection of one comparator after the other, each with charge at its own threshold only"""
     lines = ["save q1 q2 q3 vddd xcmp1.g xcmp2.g xcmp3.g",
              "* results kept across runs live in the constant plot",
-             "let low = 0", "let high = 0", "let middle = 0", "let scale = 0", "let bisection = 0"]
+             "let scale = 0"] + SEARCH_VECTORS
     lines += [f"let {name}{k} = 0" for name in ("gate_zero", "gate_per_e") for k in (1, 2, 3)]
     if with_gain:
         lines += ["* signal at each gate for 3000 e, no threshold step"]
@@ -184,125 +215,51 @@ def comparator_search(steps_v, low_e, high_e, bisections, with_gain):
                       f"echo gate_per_e{k} = $&gate_per_e{k}"]
     lines += [f"alterparam vstep{k} = {steps_v[k - 1]:.6e}" for k in (1, 2, 3)]
 
-    def run(k, charge):
-        return [f"let scale = {charge}/{THRESHOLDS_E[k - 1]:g}", f"alterparam scale{k} = $&scale",
-                "reset", "tran 20p 41n", f"meas tran level find v(vddd) at={READ}",
-                f"meas tran qlevel find v(q{k}) at={READ}"]
-
     for k in (1, 2, 3):
+        def run(charge):
+            return [f"let scale = {charge}/{THRESHOLDS_E[k - 1]:g}", f"alterparam scale{k} = $&scale",
+                    "reset", "tran 20p 41n", f"meas tran level find v(vddd) at={READ}",
+                    f"meas tran qlevel find v(q{k}) at={READ}"]
+
         lines += [f"* comparator {k}, the other two without charge"]
         lines += [f"alterparam scale{j} = 0" for j in (1, 2, 3) if j != k]
-        lines += [f"let low = {low_e[k - 1]:.6g}", f"let high = {high_e[k - 1]:.6g}"]
-        lines += run(k, "low")
-        lines += [f"if qlevel gt level/2\n  echo search failed: comparator {k} fires at $&low e\nend"]
-        lines += run(k, "high")
-        lines += [f"if qlevel lt level/2\n  echo search failed: comparator {k} does not fire at $&high e\nend"]
-        lines += ["let bisection = 0", f"while bisection lt {bisections}", "  let middle = (low + high)/2"]
-        lines += ["  " + line for line in run(k, "middle")]
-        lines += ["  if qlevel gt level/2\n    let high = middle\n  else\n    let low = middle\n  end",
-                  "  let bisection = bisection + 1", "end",
-                  f"let point = (low + high)/2\necho point{k}_e = $&point"]
+        lines += bisection(f"point{k}", low_e[k - 1], high_e[k - 1], halvings_each[k - 1], run,
+                           "qlevel gt level/2")
     return "\n".join(lines)
 
 
-def channel(kit, bisections):
+def channel(kit, low_e, high_e, halvings_each):
     """the transistors' own 50 % points after an empty cycle, as the thresholds bench finds them"""
-    control = f"""set noaskquit
-save v(xdut.buf) code1 code0 vddd
-let thresholds = vector(3)
-let thresholds[0] = {THRESHOLDS_E[0]:g}
-let thresholds[1] = {THRESHOLDS_E[1]:g}
-let thresholds[2] = {THRESHOLDS_E[2]:g}
-let c = 0
-let k = 0
-let point = 0
-let buf_empty = 0
-let level = 0
-let sens_mv_per_ke = 0
-let step1 = 0
-let step2 = 0
-let step3 = 0
-let low = 0
-let high = 0
-let middle = 0
-let target = 0
-let bad_bracket = 0
+    def run(charge):
+        return [f"alterparam qe = $&{charge}", "reset", "tran 20p 41n",
+                f"meas tran code1level find v(code1) at={READ}",
+                f"meas tran code0level find v(code0) at={READ}"]
 
-* sensitivity at this corner
-alterparam qe = 0
-reset
-tran 20p 41n
-meas tran buf_at_edge find v(xdut.buf) at={EDGE}
-meas tran level_now find v(vddd) at={READ}
-let buf_empty = buf_at_edge
-let level = level_now
-alterparam qe = 3000
-reset
-tran 20p 41n
-meas tran buf_at_edge find v(xdut.buf) at={EDGE}
-let sens_mv_per_ke = (buf_at_edge - buf_empty)*1000/3
-echo channel_gain_mv_per_ke = $&sens_mv_per_ke
-
-* threshold steps, C1 = C2
-let step1 = 1.2*sens_mv_per_ke/1000
-let step2 = 3.0*sens_mv_per_ke/1000
-let step3 = 6.0*sens_mv_per_ke/1000
-alterparam vstep1 = $&step1
-alterparam vstep2 = $&step2
-alterparam vstep3 = $&step3
-
-* each comparator after an empty cycle
-foreach comparator 1 2 3
-  let target = thresholds[c]
-  let low = 0.5*target
-  let high = 1.5*target
-  alterparam qe = $&low
-  reset
-  tran 20p 41n
-  meas tran code1level find v(code1) at={READ}
-  meas tran code0level find v(code0) at={READ}
-  let fired = 2*(code1level gt level/2) + (code0level gt level/2) ge $comparator
-  if fired
-    echo search failed: comparator $comparator fires at $&low e
-    quit 2
-  end
-  alterparam qe = $&high
-  reset
-  tran 20p 41n
-  meas tran code1level find v(code1) at={READ}
-  meas tran code0level find v(code0) at={READ}
-  let fired = 2*(code1level gt level/2) + (code0level gt level/2) ge $comparator
-  if fired eq 0
-    echo search failed: comparator $comparator does not fire at $&high e
-    quit 2
-  end
-  let k = 0
-  while k lt {bisections}
-    let middle = (low + high)/2
-    alterparam qe = $&middle
-    reset
-    tran 20p 41n
-    meas tran code1level find v(code1) at={READ}
-    meas tran code0level find v(code0) at={READ}
-    let fired = 2*(code1level gt level/2) + (code0level gt level/2) ge $comparator
-    if fired
-      let high = middle
-    else
-      let low = middle
-    end
-    let k = k + 1
-  end
-  let point = (low + high)/2
-  echo channel_point$comparator = $&point
-  let c = c + 1
-end"""
+    lines = ["set noaskquit", "save v(xdut.buf) code1 code0 vddd",
+             "* results kept across runs live in the constant plot",
+             "let buf_empty = 0", "let level = 0", "let sens_mv_per_ke = 0", "let step = 0"] + SEARCH_VECTORS
+    lines += ["", "* sensitivity at this corner", "alterparam qe = 0", "reset", "tran 20p 41n",
+              f"meas tran buf_at_edge find v(xdut.buf) at={EDGE}",
+              f"meas tran level_now find v(vddd) at={READ}",
+              "let buf_empty = buf_at_edge", "let level = level_now",
+              "alterparam qe = 3000", "reset", "tran 20p 41n",
+              f"meas tran buf_at_edge find v(xdut.buf) at={EDGE}",
+              "let sens_mv_per_ke = (buf_at_edge - buf_empty)*1000/3",
+              "echo channel_gain_mv_per_ke = $&sens_mv_per_ke"]
+    lines += ["", "* threshold steps, C1 = C2"]
+    for k, threshold in zip((1, 2, 3), THRESHOLDS_E):
+        lines += [f"let step = {threshold / 1000:g}*sens_mv_per_ke/1000", f"alterparam vstep{k} = $&step"]
+    for k in (1, 2, 3):
+        lines += ["", f"* comparator {k} after an empty cycle"]
+        fired = f"2*(code1level gt level/2) + (code0level gt level/2) ge {k}"
+        lines += bisection(f"channel_point{k}", low_e[k - 1], high_e[k - 1], halvings_each[k - 1], run, fired)
     return "\n".join([
         "BODIX model: the channel's own 50 % points after an empty cycle",
         kit,
         f".include {ROOT}/spice/bodix_channel.spice",
         f".include {ROOT}/benches/bias.spice",
         f".include {ROOT}/benches/stimulus.spice",
-        ".control", control, ".endc", ".end",
+        ".control", *lines, ".endc", ".end",
     ]) + "\n"
 
 

@@ -98,3 +98,14 @@ def hit_point_error(model_points_e, transistor_points_e):
     if len(model_points_e) != len(transistor_points_e) or not len(model_points_e):
         raise ValueError("the model and the transistors need the same thresholds")
     return max(abs(m - t) for m, t in zip(model_points_e, transistor_points_e))
+
+
+# bound = max_k (|Q50_model,k - Q50_transistors,k| + (w_model,k + w_transistors,k) / 2), w the bisection brackets
+def hit_point_error_bound(model_points_e, model_brackets_e, transistor_points_e, transistor_brackets_e):
+    sizes = {len(model_points_e), len(model_brackets_e), len(transistor_points_e), len(transistor_brackets_e)}
+    if len(sizes) != 1 or not len(model_points_e):
+        raise ValueError("the model and the transistors need a point and a bracket at every threshold")
+    if min(list(model_brackets_e) + list(transistor_brackets_e)) < 0:
+        raise ValueError("a bisection bracket cannot be negative")
+    return max(abs(m - t) + (wm + wt) / 2
+               for m, wm, t, wt in zip(model_points_e, model_brackets_e, transistor_points_e, transistor_brackets_e))

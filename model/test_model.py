@@ -65,6 +65,50 @@ def test_worst_in_both_orders():
     expect_failure(lambda: terms.hit_point_error([1000], [1000, 2000]), ValueError)
 
 
+def test_bound_of_the_error():
+    # middles 100 e apart, brackets of 4 and 6 e: at most 105 e apart
+    assert abs(terms.hit_point_error_bound([1000, 3000], [4, 2], [1100, 3010], [6, 2]) - 105) < 1e-12
+    assert abs(terms.hit_point_error_bound([1100, 3010], [6, 2], [1000, 3000], [4, 2]) - 105) < 1e-12
+    assert abs(terms.hit_point_error_bound([1000, 3000], [4, 2], [1010, 3150], [6, 40]) - 171) < 1e-12
+    expect_failure(lambda: terms.hit_point_error_bound([1000], [4, 2], [1100], [6]), ValueError)
+    expect_failure(lambda: terms.hit_point_error_bound([1000], [-4], [1100], [6]), ValueError)
+
+
+def test_halvings():
+    assert decks.halvings(3000, 9000, 3) == 11
+    assert decks.halvings(600, 1800, 3) == 9
+    assert decks.halvings(600, 1800, 1200) == 0
+    expect_failure(lambda: decks.halvings(1800, 600, 3), ValueError)
+    expect_failure(lambda: decks.halvings(600, 1800, 0), ValueError)
+
+
+def known_point_deck(point_e):
+    """a source that reads 1.8 V above a known charge, searched by the bench's own bisection"""
+    def run(charge):
+        return [f"alterparam charge = $&{charge}", "reset", "op", "let qlevel = v(q)"]
+
+    steps = decks.halvings(3000, 9000, 3)
+    lines = decks.SEARCH_VECTORS + decks.bisection("point", 3000, 9000, steps, run, "qlevel gt 0.9")
+    return "\n".join(["bisection about a known point", ".param charge = 0",
+                      f"vq q 0 {{charge > {point_e} ? 1.8 : 0}}", "rq q 0 1k",
+                      ".control", "set noaskquit", *lines, ".endc", ".end"]) + "\n"
+
+
+def test_bisection_finds_a_known_point():
+    with tempfile.TemporaryDirectory() as directory:
+        log = spice.run(known_point_deck(4321.7), "known", directory)
+    values = spice.figures(log, ["point_e", "point_bracket_e"])
+    # echo prints six digits
+    assert abs(values["point_bracket_e"] - 6000 / 2 ** 11) < 1e-4
+    assert abs(values["point_e"] - 4321.7) <= values["point_bracket_e"] / 2
+
+
+def test_bisection_fails_outside_its_bracket():
+    for point in (2500, 9500):
+        with tempfile.TemporaryDirectory() as directory:
+            expect_failure(lambda: spice.run(known_point_deck(point), "outside", directory))
+
+
 def test_mismatch_sigma():
     assert abs(terms.mismatch_sigma([1100, 1300], 1200) - 100) < 1e-12
     expect_failure(lambda: terms.mismatch_sigma([1100], 1200), ValueError)

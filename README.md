@@ -117,7 +117,7 @@ in `signoff/pending` with their reason.
 | booster_phase_margin | at least 45 deg | 67.6 deg | ff_hot | schematic | stability | met |
 | leak_phase_margin | at least 45 deg | 51.468 deg | ss_cold | schematic | stability | met |
 | startup | at most 10 mV | 3.8198 mV | ff_hot | schematic | startup | met |
-| model_agreement | at most 100 e | 93.75 e | tt | model against schematic | model | met |
+| model_agreement | at most 100 e | 87.89 e (at most 90.82 e within the brackets) | tt | model against schematic | model | met |
 | logic_failures | at most 0 failures | 0 failures | none | RTL in Icarus | logic | met |
 | logic_checks | at least 100 checks | 344 checks | none | RTL in Icarus | logic | met |
 | flow_setup | at least 0 ns | 17.23 ns | slow and fast | routed code logic | flow | met |
@@ -214,10 +214,10 @@ loads.
 | Block run | Parameters |
 |---|---|
 | CSA, leak loop and buffer, buf loaded by three comparator input networks (C1, C2, R_TH), stimulus of every bench | S_buf from 0 and 3000 e at 38.75 ns, out recorded for 0, 1200, 3000 and 6000 e, `.noise` at buf |
-| The buffer and the three comparators, each with its threshold line and a dfrtp_1, phi and phib from the kit clock inverters, the buffer driven by the recorded out as a PWL source | 50 % point of each comparator in turn by bisection (0.5 to 1.5 times the threshold, 7 steps), with charge at that comparator's threshold only, and the signal per electron at each gate for 3000 e |
+| The buffer and the three comparators, each with its threshold line and a dfrtp_1, phi and phib from the kit clock inverters, the buffer driven by the recorded out as a PWL source | 50 % point of each comparator in turn by bisection from 0.5 to 1.5 times the threshold to a last bracket of at most 3 e (9, 10 and 11 steps), with charge at that comparator's threshold only, and the signal per electron at each gate for 3000 e |
 | The same block with out held at its resting level by a DC source | `.noise` at each gate with the switches closed, for the kT/C term without the CSA's own noise |
 | The comparator block with the kit's mismatch, seeds 1 to 4 | 50 % points by bisection (0.1 to 2 times the nominal point, 6 steps), sigma about the nominal point |
-| The whole channel | the transistors' 50 % points after an empty cycle, in the form of the thresholds bench |
+| The whole channel | the transistors' 50 % points after an empty cycle, in the form of the thresholds bench but bisected to the same brackets as the block run |
 
 The replayed out is scaled about the empty waveform by the charge, from the recording at each comparator's own
 threshold, and thinned to the points that keep it within 20 uV. The PWL source is an ideal stand-in for the CSA in the
@@ -229,19 +229,21 @@ mismatch samples run beside the block runs, three ngspice processes at a time, e
 | Figure (tt) | Comparator 1 | Comparator 2 | Comparator 3 |
 |---|---|---|---|
 | threshold step | 26.42 mV | 66.04 mV | 132.09 mV |
-| model 50 % point | 1335.9 e | 2543.0 e | 4570.3 e |
-| transistors' 50 % point | 1335.9 e | 2496.1 e | 4476.6 e |
-| offset residue | +135.9 e (3.0 mV at buf) | -457.0 e (-10.1 mV) | -1429.7 e (-31.5 mV) |
-| mismatch sigma, 4 samples | 143.9 e | 183.4 e | 127.0 e |
+| model 50 % point, last bracket | 1339.5 e, 2.3 e | 2535.6 e, 2.9 e | 4548.3 e, 2.9 e |
+| transistors' 50 % point, last bracket | 1337.1 e, 2.3 e | 2506.3 e, 2.9 e | 4460.4 e, 2.9 e |
+| offset residue | +139.5 e (3.1 mV at buf) | -464.4 e (-10.2 mV) | -1451.7 e (-32.0 mV) |
+| mismatch sigma, 4 samples | 130.8 e | 216.1 e | 114.4 e |
 | kT/C | 55.0 e | 55.0 e | 55.0 e |
 | noise (CSA and kT/C) | 124.5 e | 124.5 e | 124.5 e |
 
-S_buf is 22.02 mV/ke in the front-end run and 21.74 mV/ke in the channel, and the CSA and buffer noise is 111.7 e.
-hit_point_error_e is 93.75 e, at comparator 3, so the model_agreement row is met. The three gates see the same
+S_buf is 22.01 mV/ke in the front-end run and 21.74 mV/ke in the channel, and the CSA and buffer noise is 111.7 e.
+Each point is printed as the middle of its last bracket, beside the bracket's width. hit_point_error_e, the largest
+distance between the middles, is 87.89 e at comparator 3, and hit_point_error_bound_e, the largest distance that the
+brackets allow, is 90.82 e, so the model_agreement row is met. The three gates see the same
 buffer, so their signal per electron and their kT/C come out equal. The model is not tuned on the channel's answer.
 The mismatch sigma rests on four samples and is no dispersion figure.
 
-The bench ran in 5 min 17 s of wall time in that run, with other simulations running beside it.
+The bench ran in 4 min 32 s of wall time in that run, with no other simulation beside it.
 
 ### Plots
 
@@ -327,7 +329,7 @@ through 200 ohm, and each bias line is an ideal current source with 1 pF.
 | pileup | second_hit_detected | all |
 | recovery | second_hit_change_pct and undershoot_mv: a 1200 e hit 0.5 to 3 us after a 10000 e hit | all |
 | comparator | decisions_correct: comparator 1 for 800 and 1600 e against 1200 e after an empty and after a 7000 e cycle, driven by the sensor, CSA, leak loop and buffer as schematics with the channel's stimulus, with comparators 2 and 3 on buf and a register on out | tt, ss_cold, ff_hot |
-| model | hit_point_error_e, the model's and the transistors' 50 % points and the model's parameters (Model, above) | tt |
+| model | hit_point_error_e and hit_point_error_bound_e, the model's and the transistors' 50 % points with their last brackets, and the model's parameters (Model, above) | tt |
 
 Two benches are commands with no process corner. The logic bench (`make logic`) runs tb/bodix_code_tb.sv in Icarus
 around a reference model of the code that is written in the testbench itself. It starts with reset asserted and the
@@ -385,7 +387,7 @@ channel, except the CI run.
 | recovery bench | 25 s |
 | comparator bench on the extracted netlist (6 runs), three corners in the CI run | 24 s |
 | thresholds bench (56 runs) | 2 min 55 s |
-| model bench (up to three ngspice runs at once) | 5 min 17 s |
+| model bench (up to three ngspice runs at once, nothing else running) | 4 min 32 s |
 | dispersion bench, two samples at ss_cold two at once (`--samples 2 -j 2`) | 58 s |
 | dispersion bench, 30 samples at ss_cold on 8 cores | 3 min 53 s |
 | `make -j2 crossings` (16 runs, two at once) | 1 min 49 s |

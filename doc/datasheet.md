@@ -138,9 +138,10 @@ clock drivers.
 ## Model curves
 
 The Python model in model/ gives the hit probability of each comparator against charge and the code against
-charge. Its parameters come from block simulations that its own bench runs. At tt its 50 % points lie within
-93.75 e of the transistors' (1335.9, 2543.0 and 4570.3 e against 1335.9, 2496.1 and 4476.6 e), against the 100 e
-that the specification allows. The plots below are model figures, written by `make plots` from the parameters of
+charge. Its parameters come from block simulations that its own bench runs. At tt (`make model`, model against the
+schematics) its 50 % points are 1339.5, 2535.6 and 4548.3 e against the transistors' 1337.1, 2506.3 and 4460.4 e,
+each the middle of a bisection bracket of at most 2.9 e. They lie within 87.89 e of each other, and within 90.82 e
+wherever in their brackets they fall, against the 100 e that the specification allows. The plots below are model figures, written by `make plots` from the parameters of
 `make model` on this revision's schematics.
 
 ![s-curves](model_scurves.png)
