@@ -295,3 +295,9 @@ their state in this design.
      - serious
      - Fixed. Brackets of at most 3 e.
      - model bench
+   * - 25
+     - The datasheet omitted the 1 pF bias lines, vddd equal to vdda and S_buf at the sampling edge, and claimed a
+       constant 0.5 nA discharge and power met on the drawn cells.
+     - serious
+     - Fixed in the documents.
+     - channel, startup, power benches

@@ -145,7 +145,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 1 {name=M_FB W=0.42 L=4 nf=1 mult=1 ad="
 T {diode of the 1 nA
 discharge bias} -160 -925 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -900 0 0 {name=M_TAIL W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1 nA tail, 0.5 nA discharge for hits} 715 -925 0 0 0.2 0.2 {}
+T {1 nA tail, at most 0.5 nA net discharge for hits} 715 -925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -700 0 0 {name=M_DA W=0.42 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {low vt, body at vdda, weak inversion,
 g_F near 8 nS, tail stays between in and vdda} 715 -725 0 0 0.2 0.2 {}

@@ -48,17 +48,25 @@ beside its device, and `make netlists` writes their netlists into `build/`.
 | rst_n | input | code logic reset, active low |
 | code1, code0 | output | code[1:0], the number of comparators that fired |
 | valid, bubble | output | the code logic's flags |
-| ib_csa, ib_fb | inout | bias currents drawn out of PMOS diodes: 0.45 uA and 1 nA |
-| ib_leak, ib_sf | inout | bias currents pushed into NMOS diodes: 2 nA and 0.25 uA |
-| ib_cmp1 | inout | 0.3 uA drawn out of the three comparators' PMOS diodes |
-| ib_cmp2 | inout | 0.3 uA pushed into the three comparators' NMOS diodes |
+| ib_csa, ib_fb | inout | bias currents drawn out of PMOS diodes: 0.45 uA and 1 nA, each line with 1 pF to vssa |
+| ib_leak, ib_sf | inout | bias currents pushed into NMOS diodes: 2 nA and 0.25 uA, each line with 1 pF to vdda |
+| ib_cmp1 | inout | 0.3 uA drawn out of the three comparators' PMOS diodes, with 1 pF to vssa |
+| ib_cmp2 | inout | 0.3 uA pushed into the three comparators' NMOS diodes, with 1 pF to vdda |
 | vdda, vssa | supply | analog supply, 1.6 to 1.9 V |
-| vddd, vssd | supply | supply of the clock drivers and the code logic |
+| vddd, vssd | supply | supply of the clock drivers and the code logic, equal to vdda |
 
-Each corner's threshold steps are set from the sensitivity that the same bench measures first,
-V_step = Q_thr · S_buf · C1/C2, with C1 = C2. The threshold lines are shared by the matrix, so the dispersion bench
-measures the nominal sensitivity with the kit's mismatch switched off in the same run, and every sample gets the same
-steps.
+Each bias pin needs 1 pF per channel to the rail that its current comes from. Without it the clock edges kick the
+comparators' shared diodes, so that a charge just above the first threshold reads code 0, and a bare ib_leak line,
+or one returned to vssa, leaves out far from its operating point 100 us after power-up. vddd must equal vdda over
+the whole 1.6 to 1.9 V range. phi and phib swing to vddd while the comparators' switches, precharge device and late
+inverter sit on vdda, and the channel loses codes when the two supplies differ.
+
+Each corner's threshold steps are set from the sensitivity that the same bench measures first, V_step = Q_thr ·
+S_buf · C1/C2, with C1 = C2. S_buf is buf's step per electron at the 50 % point of the rising clock edge that ends
+the hit's cycle (3000 e against no hit, after an empty cycle), not the settled step. The settled step is larger, and
+steps set from it make the channel read one code low at ff_hot. The threshold lines are shared by the matrix, so the
+dispersion bench measures the nominal sensitivity with the kit's mismatch switched off in the same run, and every
+sample gets the same steps.
 
 ### Code logic
 
@@ -113,7 +121,7 @@ in `signoff/pending` with their reason.
 | dispersion | at most 90 e | 125.83 e | ss_cold, sigma of 30 samples | schematic | dispersion | missed, pending |
 | leakage | at most 10 % | 0.36137 % | ff_hot | schematic | sensitivity | met |
 | csa_phase_margin | at least 55 deg | 80.825 deg | tt | schematic | stability | met |
-| power | at most 40 uW | 39.229 uW | tt | schematic | power | met |
+| power | at most 40 uW | 39.229 uW | tt | schematic | power | met on the schematics, missed on the drawn cells (pending as channel_extracted) |
 | booster_phase_margin | at least 45 deg | 67.6 deg | ff_hot | schematic | stability | met |
 | leak_phase_margin | at least 45 deg | 51.468 deg | ss_cold | schematic | stability | met |
 | startup | at most 10 mV | 3.8198 mV | ff_hot | schematic | startup | met |
@@ -144,12 +152,14 @@ The three 50 % points of the thresholds bench, after an empty and after a 7000 e
 
 At ss_cold the bench stops at comparator 1, which does not fire at 1800 e after a 7000 e cycle.
 
-The channel takes 39.2 uW at tt (power bench). By block (`make power-split`, device currents of the power bench's
-stimulus) the CSA takes 8.9 uW, the buffer 3.5 uW, the leak loop 0.02 uW and each comparator 5.5 uW (measured on
-comparator 1), and the bias sources fed from vdda about 0.7 uW. The clock drivers and the code logic share vddd
-(9.5 uW). In a hand run of the same deck with bodix_code on a supply of its own, the code logic took 4.3 uW and the
-clock drivers 5.2 uW. The code logic's fourth register and its gates are paid for by a 10 % lower CSA current (Design
-notes, Power with the code logic).
+The channel takes 39.2 uW at tt on the schematics (power bench), which meets the 40 uW row. On the drawn cells the
+row is missed: with the extracted CSA and comparators in the channel, the comparators' drawn wiring on phi and phib
+adds enough switched capacitance at 40 MHz on vddd to take the channel above 40 uW at tt (channel_extracted in
+signoff/pending). By block (`make power-split`, device currents of the power bench's stimulus) the CSA takes 8.9 uW,
+the buffer 3.5 uW, the leak loop 0.02 uW and each comparator 5.5 uW (measured on comparator 1), and the bias sources
+fed from vdda about 0.7 uW. The clock drivers and the code logic share vddd (9.5 uW). In a hand run of the same deck
+with bodix_code on a supply of its own, the code logic took 4.3 uW and the clock drivers 5.2 uW. The code logic's
+fourth register and its gates are paid for by a 10 % lower CSA current (Design notes, Power with the code logic).
 
 ENC is an estimate from `.noise`: ngspice has no periodic noise analysis, and its devices are silent in transient.
 The CSA and buffer part is the buffer noise weighted by the auto-zero's double sampling 12.5 ns apart
@@ -259,9 +269,10 @@ tests. The plots and the hit-rate figures below come from the parameters of the 
 
 ### Hit rate
 
-A hit leaves its charge on Cf, the discharge pair returns it at 0.5 nA, and the leak loop follows the mean hit current
-with a 10 us time constant within its 10 nA range. out may rise 360 mV above its baseline, 13440 e at 26.7 mV/ke.
-Hits arrive at random cycles (seed 1). The figures are the model's, not a simulation of transistors.
+A hit leaves its charge on Cf, the model's discharge pair returns it at 0.5 nA, and the leak loop follows the mean
+hit current with a 10 us time constant within its 10 nA range. The transistors discharge more slowly than 0.5 nA at
+tt, ss_cold and ff_hot, so the model's rates below are optimistic. out may rise 360 mV above its baseline, 13440 e
+at 26.7 mV/ke. Hits arrive at random cycles (seed 1). The figures are the model's, not a simulation of transistors.
 
 | Figure | Value |
 |---|---|
