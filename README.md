@@ -380,9 +380,9 @@ The zero_threshold_step fault reruns the 30-sample dispersion bench and takes mo
 ### Run times
 
 Measured on this machine with `signoff sim ... --corner tt` (wall time, one ngspice thread a run, other simulations
-running beside it). Loading the kit's models takes about 1.1 s of each run. The noise and model benches and the two
-dispersion samples were timed on this revision, and the other runs on the revision before the code logic joined the
-channel, except the CI run.
+running beside it). Loading the kit's models takes about 1.1 s of each run. The model bench and the CI run were
+timed on this revision, the noise bench and the two dispersion samples on the revision that put the code logic into
+the channel (with the same circuits), and the other runs on the revision before the code logic joined the channel.
 
 | Run | Wall time |
 |---|---|
@@ -404,7 +404,7 @@ channel, except the CI run.
 | `make -j2 crossings` (16 runs, two at once) | 1 min 49 s |
 | logic bench | 0.6 s |
 | flow bench, synthesis to final report | 57 s |
-| `bash .ci/run` in a fresh clone with an empty HOME (three configurations, five planted faults) | 26 min 35 s, of which the faults of the channel take 13 min 42 s |
+| `bash .ci/run` in a fresh clone with an empty HOME (three configurations, five planted faults) | 23 min 8 s, of which the channel's rows take 10 min 14 s and its faults 12 min 18 s |
 
 ## Layout of the repository
 
