@@ -229,7 +229,7 @@ def comparator_search(steps_v, low_e, high_e, halvings_each, with_gain):
 
 
 def channel(kit, low_e, high_e, halvings_each):
-    """the transistors' own 50 % points after an empty cycle, as the thresholds bench finds them"""
+    """the transistors' own 50 % points after an empty cycle, in the thresholds bench's form"""
     def run(charge):
         return [f"alterparam qe = $&{charge}", "reset", "tran 20p 41n",
                 f"meas tran code1level find v(code1) at={READ}",

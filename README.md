@@ -56,10 +56,12 @@ beside its device, and `make netlists` writes their netlists into `build/`.
 | vddd, vssd | supply | supply of the clock drivers and the code logic, equal to vdda |
 
 Each bias pin needs 1 pF per channel to the rail that its current comes from. Without it the clock edges kick the
-comparators' shared diodes, so that a charge just above the first threshold reads code 0, and a bare ib_leak line,
-or one returned to vssa, leaves out far from its operating point 100 us after power-up. vddd must equal vdda over
-the whole 1.6 to 1.9 V range. phi and phib swing to vddd while the comparators' switches, precharge device and late
-inverter sit on vdda, and the channel loses codes when the two supplies differ.
+comparators' shared diodes, so that the 1600 e test charge reads code 0 after an empty cycle, and a bare ib_leak
+line, or one returned to vssa, leaves out far from its operating point 100 us after power-up. vddd must equal vdda
+over the whole 1.6 to 1.9 V range. phi and phib swing to vddd while the comparators' switches, precharge device and
+late inverter sit on vdda, and the channel loses codes when the two supplies differ. These failing cases, and the
+ones below for S_buf, power on the drawn cells and the discharge, were seen in runs outside the project's benches,
+and no figure of them is recorded.
 
 Each corner's threshold steps are set from the sensitivity that the same bench measures first, V_step = Q_thr ·
 S_buf · C1/C2, with C1 = C2. S_buf is buf's step per electron at the 50 % point of the rising clock edge that ends
@@ -249,9 +251,9 @@ mismatch samples run beside the block runs, three ngspice processes at a time, e
 S_buf is 22.01 mV/ke in the front-end run and 21.74 mV/ke in the channel, and the CSA and buffer noise is 111.7 e.
 Each point is printed as the middle of its last bracket, beside the bracket's width. hit_point_error_e, the largest
 distance between the middles, is 87.89 e at comparator 3, and hit_point_error_bound_e, the largest distance that the
-brackets allow, is 90.82 e, so the model_agreement row is met. The three gates see the same
-buffer, so their signal per electron and their kT/C come out equal. The model is not tuned on the channel's answer.
-The mismatch sigma rests on four samples and is no dispersion figure.
+brackets allow, is 90.82 e, so the model_agreement row is met. The three gates see the same buffer, so their signal
+per electron and their kT/C come out equal. The model is not tuned on the channel's answer. The mismatch sigma rests
+on four samples and is no dispersion figure.
 
 The bench ran in 4 min 32 s of wall time in that run, with no other simulation beside it.
 

@@ -64,8 +64,9 @@ The test charges arrive 2.0 ns after clk falls as a 1 ns current pulse, and the 
 Pins of the same name on the three comparators are joined, so their diodes form one reference.
 
 Each bias pin must have 1 pF per channel to the rail that its current comes from, as every bench gives it. Without
-it the clock edges kick the comparators' shared diodes, so that a charge just above the first threshold reads code 0,
-and a bare ib_leak line, or one returned to vssa, leaves out far from its operating point 100 us after power-up.
+it the clock edges kick the comparators' shared diodes, so that the 1600 e test charge reads code 0 after an empty
+cycle, and a bare ib_leak line, or one returned to vssa, leaves out far from its operating point 100 us after
+power-up.
 
 ## Electrical characteristics
 

@@ -392,9 +392,8 @@ channel (these hand runs had no .spiceinit, so they compare only with each other
 phib slow the switch edges and raise the point, and in the channel their switch kicks land on the same buf and
 lower it again, which separate buffers cannot show. The model's comparator block is now the buffer with the three
 comparators on it, each with its threshold line and register, fed the recorded CSA output, and each comparator is
-searched with charge at its own threshold only. With that block the model meets the row (README, Model), with the
-channel and the mismatch samples run beside the block runs (`signoff sim signoff/bodix.toml model --corner tt`).
-The model was not fitted to the channel's answer.
+searched with charge at its own threshold only. With that block the model meets the row (`signoff sim
+signoff/bodix.toml model --corner tt`, README, Model). The model was not fitted to the channel's answer.
 
 ## Code logic flow
 
