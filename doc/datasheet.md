@@ -27,7 +27,7 @@ threshold it exceeds, and the code logic stores the comparator outputs at the ne
 cycle as the hit, and decodes the code from the stored bits only.
 
 The CSA is not reset. After a hit, a differential pair on the 1 nA tail from ib_fb compares out with the baseline
-reference vbl and discharges Cf until out is back at vbl. The leakage loop filters out against vbl and supplies the
+reference vbl and discharges Cf, returning out towards vbl. The leakage loop filters out against vbl and supplies the
 sensor's DC current at in, from 0 to 10 nA.
 
 ## Ports
@@ -205,7 +205,8 @@ The channel is not released. These figures are still missed:
 - On its extracted layout the comparator makes 2 of its 4 decisions, and the channel on the extracted cells loses
   codes at tt, so the channel is characterised on its schematics. On the drawn cells the channel also takes more
   than 40 uW at tt, and with the extracted CSA the ENC, referred to buf's step at the sampling edge, is above
-  150 e at ff_hot.
+  150 e at ff_hot. These drawn-cell results, and the failing cases under Operation, Ports, Bias currents and Hit
+  rate, were seen in runs outside the project's benches, and no figure of them is recorded.
 - At three of the four crossings of the supply, temperature and passive ranges the channel reads 3, 2 and 1 of its
   4 codes (doc/crossings.md).
 - The planted fault on the dispersion bench cannot be judged while the dispersion row fails.
